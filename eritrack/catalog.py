@@ -1,0 +1,24 @@
+# ============================================================================
+# catalog.py    the cells that the build writes
+# ============================================================================
+
+from .blocks.column import column, replica_column
+from .primitives.bitcell import LONG, MINIMUM, bitcell, dummy_cell, replica_cell
+from .primitives.precharge import precharge
+
+CELLS = {
+    "bitcell":              lambda: bitcell("bitcell", MINIMUM),
+    "bitcell_long":         lambda: bitcell("bitcell_long", LONG),
+    "replica_cell_m1":      lambda: replica_cell("replica_cell_m1", MINIMUM, 1),
+    "replica_cell_m2":      lambda: replica_cell("replica_cell_m2", MINIMUM, 2),
+    "replica_cell_long_m1": lambda: replica_cell("replica_cell_long_m1", LONG, 1),
+    "replica_cell_long_m2": lambda: replica_cell("replica_cell_long_m2", LONG, 2),
+    "dummy_cell":           lambda: dummy_cell("dummy_cell", MINIMUM),
+    "dummy_cell_long":      lambda: dummy_cell("dummy_cell_long", LONG),
+    "precharge":            lambda: precharge("precharge", MINIMUM),
+    "precharge_long":       lambda: precharge("precharge_long", LONG),
+    "column16":             lambda: column("column16", MINIMUM),
+    "column16_long":        lambda: column("column16_long", LONG),
+    "column16_conv":        lambda: replica_column("column16_conv", MINIMUM),
+    "column16_conv_long":   lambda: replica_column("column16_conv_long", LONG),
+}

@@ -1,0 +1,95 @@
+# ============================================================================
+# precharge.py    bitline precharge and equalize, pitch matched
+# ============================================================================
+"""Three PMOS on one column: BL and BLB to VDD, and BL to BLB.
+
+The lower strip holds the equalizer, the upper strip the two precharge
+devices beside their bitline contacts.  PRE_B is active low and runs on
+Metal3 across the column.  The bottom edge repeats the bitcell's VSS rail
+and tap, so the cell abuts the top row of a column (a mirrored row).
+"""
+
+from .. import tech
+from ..cell import Cell
+from ..mos import Side, poly_contact, tap_contacts, transistor, via_stack
+from .bitcell import MINIMUM, PSD_TAP, PTAP, RAIL_VSS, STRAP, STRAP_VIA, describe, frame
+
+W_PRECHARGE = 680               # two contacts per side
+W_EQUALIZE = 300
+EQUALIZE_Y = 1100
+GATE_Y = 1680                   # PRE_B poly contacts, Metal1 and Metal3 line
+PRECHARGE_Y = 1950
+NWELL_Y = 700
+INSET = 210                     # bitline contacts inside the Metal2 bitlines, for NW.c at the cell edge
+
+
+def precharge(name="precharge", sizes=MINIMUM, w_precharge=W_PRECHARGE, w_equalize=W_EQUALIZE):
+    f = frame(sizes)
+    c, bl, blb, w = f.centre, f.bl_x, f.blb_x, f.width
+    top = PRECHARGE_Y + max(w_precharge, 300)
+    ntap_y = max(top + tech.PSD_I + tech.PSD_D1, top + tech.ACT_B)
+    height = ntap_y + 540
+    cell = Cell(name, ["BL", "BLB", "PRE_B", "VDD", "VSS"], width=w, height=height, feedthrough=("VSS",),
+                doc=f"bitline precharge, {w_precharge / 1000:g} um precharge and {w_equalize / 1000:g} um "
+                    f"equalize devices, pitch of the bitcell with {describe(sizes)}")
+
+    # supplies
+    cell.pin("VSS", "Metal1", 0, 0, w, RAIL_VSS)
+    cell.rect("Activ", 300, PTAP[0], w - 300, PTAP[1])
+    cell.rect("pSD", 0, 0, w, PSD_TAP)
+    tap_contacts(cell, 300, w - 300, (PTAP[0] + PTAP[1]) // 2)
+    cell.pin("VDD", "Metal1", 0, ntap_y - 20, w, height)
+    cell.rect("Activ", 300, ntap_y, w - 300, ntap_y + 300)
+    tap_contacts(cell, 300, w - 300, ntap_y + 150)
+    cell.rect("NWell", 0, NWELL_Y, w, height)
+    half = tech.V1_A // 2
+    for net, x, y in (("VSS", c + STRAP, STRAP_VIA), ("VDD", c - STRAP, (ntap_y - 20 + height) // 2)):
+        cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
+        cell.rect("Via1", x - half, y - half, x + half, y + half)
+
+    # equalizer, gate on the centre line
+    contact_edge = tech.CNT_A // 2
+    gate_x = c - tech.L_MIN // 2
+    far = (tech.CNT_A + tech.CNT_C)
+    space = gate_x - (bl + INSET + contact_edge)
+    eq = transistor(cell, "EQ", "pmos", gate_x, EQUALIZE_Y, w_equalize, tech.L_MIN,
+                    Side("BL", space + far, True, space), "PRE_B", Side("BLB", space + far, True, space), "VDD",
+                    poly_above=GATE_Y + 150 - EQUALIZE_Y - w_equalize)
+    poly_contact(cell, c, GATE_Y)
+    for side, x in (("left", bl), ("right", blb)):
+        contact, metal = eq.contacts[side][0], eq.metal[side]
+        y = (contact[1] + contact[3]) // 2 - 100
+        via_stack(cell, x, y, "Metal2")
+        cell.rect("Metal1", min(x - 105, metal[0]), y - 215, max(x + 105, metal[2]), metal[3])
+
+    # precharge devices beside their bitline contacts
+    inner = contact_edge + 140
+    reach = 140 + far
+    below = PRECHARGE_Y - (GATE_Y - 150)
+    gates = []
+    for device, x, bitline, sign in (("PRE_L", bl, "BL", 1), ("PRE_R", blb, "BLB", -1)):
+        gate = x + INSET + inner if sign > 0 else x - INSET - inner - tech.L_MIN
+        outer, centre_side = Side(bitline, reach), Side("VDD", reach)
+        drawn = transistor(cell, device, "pmos", gate, PRECHARGE_Y, w_precharge, tech.L_MIN,
+                           outer if sign > 0 else centre_side, "PRE_B", centre_side if sign > 0 else outer, "VDD",
+                           poly_below=below)
+        gates.append(gate + tech.L_MIN // 2)
+        poly_contact(cell, tech.snap(gate + tech.L_MIN / 2), GATE_Y)
+        bitline_side, vdd_side = ("left", "right") if sign > 0 else ("right", "left")
+        contact, metal = drawn.contacts[bitline_side][-1], drawn.metal[bitline_side]
+        y = (contact[1] + contact[3]) // 2
+        via_stack(cell, x, y, "Metal2")
+        cell.rect("Metal1", min(x - 105, metal[0]), y - 215, max(x + 105, metal[2]), metal[3])
+        vdd = drawn.metal[vdd_side]
+        cell.rect("Metal1", vdd[0], vdd[1], vdd[2], height)
+    for net, x in (("BL", bl), ("BLB", blb)):
+        cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
+
+    # PRE_B: Metal1 along the gate contacts, up to Metal3 between BL and the VDD strap
+    reach_m1 = tech.CNT_A // 2 + tech.M1_C1
+    gates = [tech.snap(x) for x in gates]
+    cell.rect("Metal1", gates[0] - reach_m1, GATE_Y - 80, gates[1] + reach_m1, GATE_Y + 80)
+    via_x = tech.snap((bl + 410 + c - STRAP - 100 - 310) / 2)
+    via_stack(cell, via_x, GATE_Y, "Metal3", m1=(215, 105))
+    cell.pin("PRE_B", "Metal3", 0, GATE_Y - 100, w, GATE_Y + 100)
+    return cell.validate()
