@@ -3,8 +3,11 @@
 # ============================================================================
 
 from .blocks.column import column, replica_column
-from .primitives.bitcell import LONG, MINIMUM, bitcell, dummy_cell, replica_cell
+from .primitives.bitcell import LONG, MINIMUM, Sizes, bitcell, dummy_cell, replica_cell
 from .primitives.precharge import precharge
+
+# end of the generator's range: the longest access of the study, widest replica
+RANGE_END = Sizes(l_ax=3400, l_pu=2500)
 
 CELLS = {
     "bitcell":              lambda: bitcell("bitcell", MINIMUM),
@@ -15,6 +18,8 @@ CELLS = {
     "replica_cell_long_m2": lambda: replica_cell("replica_cell_long_m2", LONG, 2),
     "dummy_cell":           lambda: dummy_cell("dummy_cell", MINIMUM),
     "dummy_cell_long":      lambda: dummy_cell("dummy_cell_long", LONG),
+    "bitcell_l3400":        lambda: bitcell("bitcell_l3400", RANGE_END),
+    "replica_cell_l3400_m3": lambda: replica_cell("replica_cell_l3400_m3", RANGE_END, 3),
     "precharge":            lambda: precharge("precharge", MINIMUM),
     "precharge_long":       lambda: precharge("precharge_long", LONG),
     "column16":             lambda: column("column16", MINIMUM),

@@ -73,6 +73,7 @@ BL_SPACE = 300                  # bitline contacts to the access gates
 PAD_OFFSET = 150                # cross-couple poly pads from the centre line
 TRACK = 300                     # NMOS top to the Q track
 TRACK_STEP = 480                # Q track to the QB track
+POLY_STEP = 360                 # NMOS top to the pull-up gate, clear of access gate end caps
 PMOS_STEP = 270                 # QB track to the PMOS strip
 STRAP = 300                     # supply straps from the centre line
 STRAP_VIA = 250                 # VSS strap via above the edge, clear of the mirrored row's
@@ -106,7 +107,7 @@ def frame(sizes):
     access = storage + tech.CNT_A // 2 + ACCESS_SPACE       # access gate edge, before L
     bitline = access + BL_SPACE + tech.CNT_A // 2           # bitline contact centre, before L
     half = max(bitline + tech.CNT_A // 2 + tech.CNT_C + tech.ACT_B // 2 + s.l_pd + s.l_ax,
-               storage + tech.CNT_A // 2 + tech.CNT_C + tech.ACT_B // 2 + s.l_pu)
+               storage + tech.CNT_A // 2 + tech.CNT_C + tech.NW_C + s.l_pu)
     half = tech.snap(half)
 
     nmos_h = max(300, s.w_pd, M_MAX * s.w_ax)
@@ -152,18 +153,18 @@ def core(cell, f, access_w, access_gates, q="Q"):
     # pull-downs, sharing the VSS contact drawn by PD_R
     pd_l = transistor(cell, "PD_L", "nmos", c - inner - s.l_pd, NMOS_Y, s.w_pd, s.l_pd,
                       Side(q, storage_reach, True, Q_SPACE), "QB", Side("VSS", centre_reach, False), "VSS",
-                      poly_above=f.track_q - NMOS_Y - s.w_pd)
+                      poly_above=f.nmos_top + POLY_STEP - NMOS_Y - s.w_pd)
     pd_r = transistor(cell, "PD_R", "nmos", c + inner, NMOS_Y, s.w_pd, s.l_pd,
                       Side("VSS", centre_reach, True, CENTRE_SPACE), q, Side("QB", storage_reach, True, Q_SPACE),
-                      "VSS", poly_above=f.track_q - NMOS_Y - s.w_pd)
+                      "VSS", poly_above=f.nmos_top + POLY_STEP - NMOS_Y - s.w_pd)
 
     # pull-ups, sharing the VDD contact drawn by PU_R
     pu_l = transistor(cell, "PU_L", "pmos", c - inner - s.l_pu, f.pmos_y, s.w_pu, s.l_pu,
                       Side(q, storage_reach, True, Q_SPACE), "QB", Side("VDD", centre_reach, False), "VDD",
-                      poly_below=f.pmos_y - f.track_q)
+                      poly_below=f.pmos_y - f.nmos_top - POLY_STEP)
     pu_r = transistor(cell, "PU_R", "pmos", c + inner, f.pmos_y, s.w_pu, s.l_pu,
                       Side("VDD", centre_reach, True, CENTRE_SPACE), q, Side("QB", storage_reach, True, Q_SPACE),
-                      "VDD", poly_below=f.pmos_y - f.track_q)
+                      "VDD", poly_below=f.pmos_y - f.nmos_top - POLY_STEP)
 
     # access devices
     left_x = pd_l.contacts["left"][0][0] - ACCESS_SPACE - s.l_ax

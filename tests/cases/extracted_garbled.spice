@@ -1,0 +1,2 @@
+* garbled
+Cw0 BL VSS two

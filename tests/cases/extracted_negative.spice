@@ -1,0 +1,2 @@
+* negative
+Cw0 BL VSS -1e-16

@@ -1,0 +1,9 @@
+# ============================================================================
+# conftest.py    shared fixtures of the Eritrack tests
+# ============================================================================
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
