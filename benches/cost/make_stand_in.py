@@ -3,9 +3,8 @@
 # ============================================================================
 """Writes stand_in.sp for an array of bitcell_long into a run folder.
 
-Row 0 is read: its word line rises at 100 ps and every cell in it holds
-Q = 0, so each BL discharges.  The other rows hold Q = VDD, which puts their
-leakage on BLB, against the read.
+Every cell of the read row holds Q = 0, so each BL discharges.  The other
+rows hold Q = VDD, which puts their leakage on BLB, against the read.
 """
 
 import argparse
@@ -13,6 +12,7 @@ import os
 import shutil
 import sys
 
+# repository root, eritrack is not installed
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
 from eritrack import netlist
@@ -28,10 +28,10 @@ def deck(columns, rows, stop, step, corner, seed, load):
     array, initial = [], []
     for row in range(rows):
         for column in range(columns):
-            name = f"xrow{row}_column{column}"
-            array.append(f"X{name[1:]} BL{column} BLB{column} WL{row} VDD VSS bitcell_long")
+            instance = f"row{row}_column{column}"
+            array.append(f"X{instance} BL{column} BLB{column} WL{row} VDD VSS bitcell_long")
             q = 0 if row == 0 else VDD
-            initial.append(f".ic v({name}.q)={q:g} v({name}.qb)={VDD - q:g}")
+            initial.append(f".ic v(x{instance}.q)={q:g} v(x{instance}.qb)={VDD - q:g}")
     array += [f"Cload_{line}{column} {line}{column} VSS {load}" for column in range(columns) for line in ("BL", "BLB")]
     initial += [f".ic v(BL{column})={VDD:g} v(BLB{column})={VDD:g}" for column in range(columns)]
     initial.append(f".ic v(VDD)={VDD:g} " + " ".join(f"v(WL{row})=0" for row in range(rows)))

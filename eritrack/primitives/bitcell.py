@@ -56,7 +56,7 @@ class Sizes:
 # Minimum devices, and the weak-read cell of the timing study (long access,
 # pull-up lengthened so that the cell stays writable; see the datasheet).
 MINIMUM = Sizes()
-LONG = Sizes(l_ax=2000, l_pu=1000)
+LONG = Sizes(l_ax=2000, l_pu=650)
 
 # ----------------------------------------------------------------------------
 # Fixed offsets, nm (see the derivation in the datasheet, section 2)

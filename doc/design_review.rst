@@ -1,0 +1,84 @@
+=====================================
+Eritrack design review table
+=====================================
+
+1. Findings on the plan
+=======================
+
+The plan was read against concrete failing cases before design work started. The table below gives each finding (R1 to R8 of the plan's review), its severity, the fix taken into the plan and the test or run that covers it. A finding whose part is not built yet names the step of the plan that builds its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fixed delays of the cascade (the pushed charge of the replica gates, the level-sense lag on a slow ramp, the upper inverter) were multiplied by the TMC and gave a mean ratio of 3.3.
+     - high
+     - The TMC start comes from a replica stub with the same replica cell and level-sense inverter. The access length is bounded so that the pushed charge stays under a tenth of a phase and no node exceeds 1.5 V.
+     - Not built yet. The timing study (step 2), the timer bench (step 4) and the replica line peaks of the read bench (step 6).
+   * - R2
+     - The selected SAE closed the enable of the replica lines, so the other timer never tripped and every run under the trimmed-TMC fault was void.
+     - high
+     - Replica control lines, replica precharge and the TMC follow CLK only. The replica column carries its own precharge with its own gate (RPRE_B of the CONV column), apart from the data precharge.
+     - Not built yet. A read run with DCCRBD leading CONV by 25 % (step 6).
+   * - R3
+     - One sample of 40 in the next TMC capture count adds about 20 ps to the sigma and breaks the sigma ratio.
+     - high
+     - The read bench prints the capture count, and a start-depth trim centres the typical capture at least 4 sigma(T) from a unit edge.
+     - Not built yet. The read bench's capture count and the timing study (steps 2 and 6).
+   * - R4
+     - With a replica cell equal to the data cell the differential at SAE is at least 130 mV, and the trimmed TMC still passed.
+     - high
+     - The replica strength ratio m is a compiler parameter. The replica cell widens its access to m times the data width at the data cell's length, in the data cell's footprint, for m from 1 to 3.
+     - The generator tests of m at 1 and 3 and the refusal of 0, 4 and non-integers. The bl_diff row and the tmc_backward_trimmed fault are not built yet (step 6).
+   * - R5
+     - A full-macro read took 17 to 24 s, so each read fault took 80 to 110 minutes on one core.
+     - high
+     - The Monte Carlo rows run on the read path cell, from .ic with uic, at 4 s a run or less.
+     - Not built yet. The read_full comparison test and the CI time of each landing (step 6). Issue 4, case 3 below measures the run cost now.
+   * - R6
+     - Ten TMC units of 62 ps gave a clock to data-out of about 2.36 ns against 1.5 ns.
+     - high
+     - T is 4 to 5 units at tt, and the cell current and N follow from that cap.
+     - Not built yet. The clk_to_dout row and the timing study (steps 2 and 5).
+   * - R7
+     - One input device shrunk to minimum gave a smaller offset sigma, and a narrow bisection gave a void measure.
+     - high
+     - The input pair has a low W/L and a large area, and the offset search spans the full input range of both signs.
+     - Not built yet. The sa_input_shrunk fault and a test of the search on a flip outside the usual bracket (step 3).
+   * - R8
+     - A slow start copy and a lower-half control line that took 2.3 to 3.7 ns to discharge let the next read start with replica cells on.
+     - medium
+     - The start stub switches on the same edge as the real level-sense inverters, and the lower control line has an NMOS reset held on by precharge.
+     - Not built yet. Back-to-back read runs of the timer bench at ss_hot (step 4).
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification raised three cases. Each was checked with the shortest run that shows it, and the table below gives what was found and what stands now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Run and result
+     - State
+   * - 1
+     - The weak-access bitcell is written only by the pattern bench, without mismatch and at 1.20 V and 27 C for the skewed corners, so a cell with weak access and a strong pull-up could fail to write in a few of 256 cells while every row passes.
+     - Held. ``benches/write.sp`` on the extracted long cell at sf, 1.08 V, -40 C and 125 C with 40 samples: a 1.0 um pull-up gave 13.6 sigma, a 0.45 um pull-up left 24 of 40 samples unwritten at 125 C (cell datasheet, section 6).
+     - Fixed. The long cell's pull-up is 0.65 um (7.0 sigma at 125 C), held by the project rows write_margin, write_margin_mean and read_disturb. The macro's own write driver is not built yet (step 5), so the rows use a 1/0.13 um NMOS driver in the bench.
+   * - 2
+     - The offset row bounds only the sigma, so a systematic offset common to every sample passes, and a corner where no sample flips prints the span end 40 times with a sigma of 0.
+     - Held for the plan by reading the row: its statistic is the sigma alone. The sense amplifier is not built, so nothing was simulated.
+     - Not built yet (step 3). The rule is written into the pending row of the sense amplifier: its offset bench must also hold the magnitude of the mean plus 3 sigma under 50 mV at every corner with the output latch loaded, and fail on any sample at the span end.
+   * - 3
+     - The plan's own cost table puts a read run at 11 to 22 s and each read fault at 52 to 101 minutes on one core, so CI cannot end within 60 minutes.
+     - Held in part. A stand-in of 960 devices (16 rows of the long cell in 10 columns, ``benches/cost``) took 3.9 s to set up alone, 5.35 s for a 1.3 ns read at a 20 ps step limit and 21.3 s at 2 ps, so 25 to 99 minutes a read fault on one core.
+     - Still open and listed. A read run of about 1,000 devices in a fresh ngspice process cannot reach 4 s. The read path must be timed when it is drawn and either kept to about 700 devices or run with its set-up paid once; otherwise both read faults become 'tool:' rows, each tested at its worst corner across all cores. The rule is written into the pending rows of the two read faults.

@@ -1,0 +1,58 @@
+# ============================================================================
+# bench.py    runs a study deck in ngspice and reads its figures
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+
+from .measure import MeasureError
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def figures(text):
+    """The 'name = number' lines of an ngspice log; any other form of such a line fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"figure {match.group(1)} is not a number: {match.group(2)}") from None
+    return found
+
+
+def run(deck, cell, root, wanted, timeout=120):
+    """Run deck with CELL replaced by cell, from a folder of its own; returns the wanted figures."""
+    if not shutil.which("ngspice"):
+        raise MeasureError("ngspice is not on the PATH")
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not os.path.isfile(kit):
+        raise MeasureError(f"no kit .spiceinit at {kit}")
+    with open(deck) as handle:
+        text = handle.read().replace("CELL", cell).replace("build/spice/", os.path.join(os.path.abspath(root), "build", "spice", ""))
+    folder = tempfile.mkdtemp(prefix="eritrack_bench_")
+    try:
+        shutil.copy(kit, folder)
+        with open(os.path.join(folder, "deck.sp"), "w") as handle:
+            handle.write(text)
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    log = result.stdout + result.stderr
+    if result.returncode:
+        raise MeasureError(f"ngspice failed on {deck}: exit {result.returncode}")
+    if re.search(r"^\s*Error", log, re.M):
+        raise MeasureError(f"ngspice reported an error on {deck}")
+    found = figures(log)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise MeasureError(f"{deck} printed no {', '.join(missing)}")
+    return {name: found[name] for name in wanted}

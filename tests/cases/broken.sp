@@ -1,0 +1,4 @@
+broken deck
+X1 a b nosuchcell
+.tran 1p 1n
+.end

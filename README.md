@@ -1,0 +1,39 @@
+# Eritrack
+
+Eritrack is a Python library of SG13G2 1.2 V layout primitives and an array compiler for SRAM sense-enable timing. Every primitive is one Python description that yields both its SPICE subcircuit and its GDS, so schematic and layout cannot drift apart. The first product is a 16-word by 16-bit SRAM macro timed by a digitized cascade replica bitline (DCCRBD) with a timing multiplier, beside a conventional replica column on the same array.
+
+This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and a 16-row data column and CONV replica column in two sizes. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the open items in `signoff/pending`.
+
+## 1. Commands
+
+The project runs from the repository root after `python3 -m pip install -r requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell |
+| `make test` | passes the tests: pytest, then the sign-off, which must end in SIGNOFF PASS or SIGNOFF OPEN |
+
+`python3 -m eritrack list` names the cells, and `python3 -m eritrack build CELL` writes one of them.
+
+## 2. Sign-off
+
+The project needs the sign-off command `signoff` on the PATH, with Magic, Netgen, KLayout and ngspice, and the SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. `signoff run signoff/eritrack.toml` judges DRC, LVS, extraction and the specification rows. Only a last line of SIGNOFF PASS is signed off. While rows of `signoff/pending` are open, the verdict is SIGNOFF OPEN. The specification is `signoff/eritrack.limits.toml`, an unchanged copy of the locked file.
+
+## 3. Repository
+
+The repository is laid out as follows.
+
+| Path | Content |
+|---|---|
+| eritrack/ | tech (layers and rules), cell, mos (transistor generator), netlist, gds, tiler, measure and bench (figures of extracted netlists and study decks), catalog, command line |
+| eritrack/primitives/ | bitcell, replica cell and dummy cell; precharge |
+| eritrack/blocks/ | data column and CONV replica column |
+| benches/ | ngspice decks: the write-margin and read-disturb benches of the sign-off, the read-current study, and the run-cost stand-in (benches/cost) |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | pytest tests; tests/cases holds own inputs, tests/fixtures files from elsewhere, tests/faults planted faults |
+| doc/ | cell datasheet, design review table |
+| .ci/run | CI: installs the Python packages, runs `make` and `make test`, prints the pending list |
+
+## 4. Packages
+
+Every Python package the project imports (gdstk, numpy, scipy, sympy, klayout, pytest) was served by the registry, so nothing stands in for a missing one.
