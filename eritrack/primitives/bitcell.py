@@ -54,12 +54,12 @@ class Sizes:
 
 
 # Minimum devices, and the weak-read cell of the timing study (long access,
-# pull-up lengthened so that the cell stays writable; see the datasheet).
+# pull-up lengthened so that the cell stays writable; cell datasheet, section 6).
 MINIMUM = Sizes()
 LONG = Sizes(l_ax=2000, l_pu=650)
 
 # ----------------------------------------------------------------------------
-# Fixed offsets, nm (see the derivation in the datasheet, section 2)
+# Fixed offsets, nm (derived in the cell datasheet, section 5)
 # ----------------------------------------------------------------------------
 RAIL_VSS = 400                  # VSS rail height at the bottom edge
 PTAP = (105, 405)               # substrate tie under the VSS rail
