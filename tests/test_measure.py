@@ -40,19 +40,18 @@ M2_SIDEWALL, M2_SIDEWALL_OFFSET = 40.98, -0.033  # aF/um over (space + offset) i
 M3_M2_AREA, M3_M2_FRINGE, M2_M3_FRINGE = 67.23, 49.54, 36.91
 
 
-def hand_bitline_cap(sizes, word_line=True):
+def hand_bitline_cap(sizes):
     """Bitline wiring capacitance of one cell, aF, from the drawing's dimensions."""
     f = frame(sizes)
     width, height = 0.2, f.height / 1000
     rails = 0.4 + (f.height - f.vdd_rail) / 1000
-    pad = 0.43
+    pad = 0.43                                                  # own contact pad, no capacitance
     free = height - rails - pad
     total = width * free * M2_AREA + 2 * free * M2_FRINGE
     total += width * rails * M2_M1_AREA + 2 * rails * M2_M1_FRINGE
-    if word_line:
-        gap = (BL_SPACE + 80 + sizes.l_ax / 2 - 200) / 1000     # bitline to the word-line via pad
-        total += 0.72 * M2_SIDEWALL / (gap + M2_SIDEWALL_OFFSET)
-        total += 0.2 * 0.2 * M3_M2_AREA + 2 * 0.2 * (M3_M2_FRINGE + M2_M3_FRINGE)
+    gap = (BL_SPACE + 80 + sizes.l_ax / 2 - 200) / 1000         # bitline to the word-line via pad
+    total += 0.72 * M2_SIDEWALL / (gap + M2_SIDEWALL_OFFSET)
+    total += 0.2 * 0.2 * M3_M2_AREA + 2 * 0.2 * (M3_M2_FRINGE + M2_M3_FRINGE)
     return total
 
 

@@ -43,3 +43,15 @@ def test_missing_figure_fails(tmp_path):
 def test_failing_deck_fails(tmp_path):
     with pytest.raises(MeasureError):
         run(os.path.join(CASES, "broken.sp"), "bitcell", str(tmp_path), ["read_current_ua"])
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MeasureError, match="ngspice is not on the PATH"):
+        run(os.path.join(BENCHES, "read_current.sp"), "bitcell", str(tmp_path), ["read_current_ua"])
+
+
+def test_missing_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MeasureError, match="no kit .spiceinit"):
+        run(os.path.join(BENCHES, "read_current.sp"), "bitcell", str(tmp_path), ["read_current_ua"])
