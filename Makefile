@@ -6,16 +6,21 @@ PYTHON  ?= python3
 CONFIG  := signoff/eritrack.toml
 VERDICT := build/signoff.txt
 
-.PHONY: all cells test pytest signoff clean
+.PHONY: all packages cells test pytest signoff clean
 
 all: cells
 
-cells:
+# install the Python packages only when one of them is missing
+packages:
+	@$(PYTHON) -c "import gdstk, numpy, scipy, sympy, klayout, pytest" 2>/dev/null || \
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+cells: packages
 	$(PYTHON) -m eritrack build
 
 test: cells pytest signoff
 
-pytest:
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
 # OPEN passes while pending rows remain; FAIL and ERROR stop the build

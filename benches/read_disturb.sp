@@ -4,10 +4,10 @@ read disturb of the bitcell
 * ============================================================================
 
 .lib cornerMOSlv.lib mos_tt
-.include ../build/spice/bitcell_long.spice
+.include ../build/spice/bitcell_wr.spice
 .param vdd = 1.2
 
-Xcell   bl     blb    wl     vdd    0      bitcell_long
+Xcell   bl     blb    wl     vdd    0      bitcell_wr
 Vdd     vdd    0      {vdd}
 Vwl     wl     0      pwl(0 0 1n 0 1.1n {vdd})
 

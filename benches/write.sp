@@ -4,11 +4,11 @@ bitline write margin of the bitcell
 * ============================================================================
 
 .lib cornerMOSlv.lib mos_tt
-.include ../build/spice/bitcell_long.spice
+.include ../build/spice/bitcell_wr.spice
 .param vdd  = 1.2
 .param ramp = 2u
 
-Xcell   bl     blb    wl     vdd    0      bitcell_long
+Xcell   bl     blb    wl     vdd    0      bitcell_wr
 Vdd     vdd    0      {vdd}
 Vwl     wl     0      {vdd}
 

@@ -3,7 +3,7 @@
 # ============================================================================
 
 from .blocks.column import column, replica_column
-from .primitives.bitcell import LONG, MINIMUM, Sizes, bitcell, dummy_cell, replica_cell
+from .primitives.bitcell import LONG, MINIMUM, WEAK_READ, Sizes, bitcell, dummy_cell, replica_cell
 from .primitives.precharge import precharge
 
 # end of the generator's range: the longest access of the study, widest replica
@@ -26,4 +26,11 @@ CELLS = {
     "column16_long":        lambda: column("column16_long", LONG),
     "column16_conv":        lambda: replica_column("column16_conv", MINIMUM),
     "column16_conv_long":   lambda: replica_column("column16_conv_long", LONG),
+    "bitcell_wr":           lambda: bitcell("bitcell_wr", WEAK_READ),
+    "replica_cell_wr_m2":   lambda: replica_cell("replica_cell_wr_m2", WEAK_READ, 2),
+    "dummy_cell_wr":        lambda: dummy_cell("dummy_cell_wr", WEAK_READ),
+    "precharge_wr":         lambda: precharge("precharge_wr", WEAK_READ),
+    "column16_wr":          lambda: column("column16_wr", WEAK_READ),
+    "column16_conv_wr":     lambda: replica_column("column16_conv_wr", WEAK_READ, m=2),
+    "rbl_half_wr":          lambda: replica_column("rbl_half_wr", WEAK_READ, replicas=6, m=2, rows=8),
 }

@@ -12,8 +12,8 @@ a shared supply rail with its tap.
 
 Layers: bitlines and the supply straps run vertically on Metal2, the word
 line horizontally on Metal3, the supply rails horizontally on Metal1.  A
-replica cell carries its control line RWL on Metal2 above its left access
-gate.
+replica cell carries its control line RWL vertically on Metal3 over the
+cell centre, away from BL.
 
 Every cell of the family has the footprint of the bitcell with the same
 sizes, since the NMOS strip is drawn tall enough for a replica access of
@@ -53,10 +53,12 @@ class Sizes:
         return self
 
 
-# Minimum devices, and the weak-read cell of the timing study (long access,
-# pull-up lengthened so that the cell stays writable; cell datasheet, section 6).
+# Minimum devices; the long-access cell of the first study (pull-up lengthened
+# so that the cell stays writable, cell datasheet, section 6); and the
+# weak-read cell that the timing study picked for reads at a lowered word line.
 MINIMUM = Sizes()
 LONG = Sizes(l_ax=2000, l_pu=650)
+WEAK_READ = Sizes(w_ax=200, l_ax=800, l_pu=200)
 
 # ----------------------------------------------------------------------------
 # Fixed offsets, nm (derived in the cell datasheet, section 5)
@@ -235,8 +237,10 @@ def replica_cell(name="replica_cell", sizes=MINIMUM, m=1):
                 doc=f"replica cell, m = {m}, {describe(sizes)}")
     supplies(cell, f)
     centres, pd_l = core(cell, f, (m * sizes.w_ax, sizes.w_ax), ("RWL", "VSS"), q="VSS")
-    via_stack(cell, centres[0], WL_Y, "Metal2")
-    cell.pin("RWL", "Metal2", centres[0] - 100, 0, centres[0] + 100, f.height)
+    # RWL on Metal3 over the cell centre, away from BL, to cut the push of its edge
+    via_stack(cell, centres[0], WL_Y, "Metal3")
+    cell.rect("Metal3", centres[0] - tech.V1_A // 2 - tech.VN_C1, WL_Y - 100, f.centre + 100, WL_Y + 100)
+    cell.pin("RWL", "Metal3", f.centre - 100, 0, f.centre + 100, f.height)
     gate_to_vss(cell, centres[1])
     storage = pd_l.metal["left"]
     cell.rect("Metal1", storage[0], storage[1], f.centre + tech.CNT_A // 2, storage[3])
