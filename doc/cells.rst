@@ -9,9 +9,9 @@ The cell family is a 6T bitcell and the cells of a replica column drawn from the
 
 The NMOS strip runs along the bottom of the cell in the order BL, PG_L, Q, PD_L, VSS, PD_R, QB, PG_R, BLB. The PMOS strip above it holds Q, PU_L, VDD, PU_R, QB. Each pull-down shares one vertical gate with the pull-up above it, and Q and QB cross over on two Metal1 tracks between the strips. The bitlines and two supply straps run vertically on Metal2, the word line horizontally on Metal3, and the supply rails horizontally on Metal1 along the bottom (VSS) and top (VDD) edges with a substrate or well tie under each rail. Rows are mirrored about x, so adjacent rows share a rail and its tie.
 
-A replica cell ties its storage node Q to VSS, puts the gate of its left access device on a vertical replica control line RWL (Metal2) and ties the right access gate to VSS. Its left access is m times the data access width at the data access length. A dummy cell ties both access gates to VSS. Every cell of the family has the footprint of the bitcell with the same sizes, because the NMOS strip is drawn tall enough for a replica access of three times the data width.
+A replica cell ties its storage node Q to VSS, puts the gate of its left access device on a vertical replica control line RWL and ties the right access gate to VSS. RWL runs on Metal3 over the cell centre, so that its edge couples little charge into the replica bitline (0.57 fF a half line against 2.41 fF with RWL on Metal2 beside the bitline, read timing study, section 4). Its left access is m times the data access width at the data access length. A dummy cell ties both access gates to VSS. Every cell of the family has the footprint of the bitcell with the same sizes, because the NMOS strip is drawn tall enough for a replica access of three times the data width.
 
-The precharge holds two precharge PMOS (BL and BLB to VDD) and one equalizer (BL to BLB), gated by PRE_B (active low) on Metal3. It has the width of one column and abuts the top row of a column. A data column stacks 16 bitcells under one precharge. A CONV replica column stacks two replica cells at the bottom, next to the end where RWL enters, and 14 dummy cells under the same precharge cell, whose gate it names RPRE_B.
+The precharge holds two precharge PMOS (BL and BLB to VDD) and one equalizer (BL to BLB), gated by PRE_B (active low) on Metal3. It has the width of one column and abuts the top row of a column. A data column stacks 16 bitcells under one precharge. A CONV replica column stacks two replica cells at the bottom, next to the end where RWL enters, and 14 dummy cells under the same precharge cell, whose gate it names RPRE_B. A half replica line of the DCCRBD stacks six replica cells and two dummy cells, and the start stub of the plan six replica cells, under the same precharge.
 
 2. Ports
 ========
@@ -29,7 +29,7 @@ The ports of each cell are given in the following table. Every port is labelled 
      - BL, BLB Metal2; WL Metal3; VDD, VSS Metal1 rails and Metal2 straps
    * - replica_cell
      - BL, BLB, RWL, VDD, VSS
-     - RWL Metal2, the others as the bitcell
+     - RWL Metal3, the others as the bitcell
    * - dummy_cell
      - BL, BLB, VDD, VSS
      - as the bitcell
@@ -39,14 +39,14 @@ The ports of each cell are given in the following table. Every port is labelled 
    * - column16
      - BL, BLB, WL0 to WL15, PRE_B, VDD, VSS
      - as its cells
-   * - column16_conv
+   * - column16_conv, rbl_half_wr, rbl_stub_wr
      - RBL, RWL, RPRE_B, VDD, VSS
      - RBL is the BL line of the column. BLB is internal, held at VDD by the precharge.
 
 3. Device sizes
 ===============
 
-The bitcell is drawn in the sizes of the following table (W/L in um). The minimum cell uses the kit's minimum lengths. The long cell is the weak-read cell that the timing study is expected to pick: it draws 10.3 uA of read current against 53.8 uA of the minimum cell, and its pull-up is lengthened so that the cell stays writable with that weak access (section 6). The range-end cell is the longest access the generator must draw, with a 2.5 um pull-up, the longest the generator is signed off with.
+The bitcell is drawn in the sizes of the following table (W/L in um). The minimum cell uses the kit's minimum lengths. The weak-read cell is the one that the read timing study picked for reads at a lowered word-line level (read timing study, section 2). The long cell was the first candidate, and its 2 um access pushes too much charge into a replica line. The range-end cell is the longest access the generator must draw, with a 2.5 um pull-up, the longest the generator is signed off with.
 
 .. list-table::
    :header-rows: 1
@@ -66,6 +66,11 @@ The bitcell is drawn in the sizes of the following table (W/L in um). The minimu
      - 0.30/0.13
      - 0.15/0.65
      - 0.15, 0.30, 0.45/2.0
+   * - weak read (wr)
+     - 0.20/0.80
+     - 0.30/0.13
+     - 0.15/0.20
+     - 0.20, 0.40, 0.60/0.80
    * - range end (l3400)
      - 0.15/3.4
      - 0.30/0.13
@@ -74,7 +79,7 @@ The bitcell is drawn in the sizes of the following table (W/L in um). The minimu
 
 The precharge devices are 0.68/0.13 um and the equalizer is 0.30/0.13 um in both sizes.
 
-The read figures come from ``benches/read_current.sp`` on the schematic netlists (tt, 1.2 V, 27 C, bitline held at VDD, operating point), run by ``eritrack.bench.run``. The same run gives the storage node's rise during the read, which is the read-disturb bump at this corner. A second measurement, ``benches/read_discharge.sp``, takes the current from the slope of a 100 fF bitline over its first 60 mV and gives 52.8 uA and 10.2 uA. ``tests/test_read_current.py`` holds the two within 10 %.
+The read figures come from ``benches/read_current.sp`` on the schematic netlists (tt, 1.2 V, 27 C, bitline held at VDD, operating point), run by ``eritrack.bench.run``. The same run gives the storage node's rise during the read, which is the read-disturb bump at this corner. A second measurement, ``benches/read_discharge.sp``, takes the current from the slope of a 100 fF bitline over its first 60 mV and gives 52.8 uA, 10.2 uA and 27.1 uA. ``tests/test_read_current.py`` holds the two within 10 % for the minimum and long cells. The weak-read cell reads at a lowered word-line level, where its current is 3.2 uA at tt (read timing study, section 2).
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +93,9 @@ The read figures come from ``benches/read_current.sp`` on the schematic netlists
    * - bitcell_long
      - 10.3
      - 25
+   * - bitcell_wr
+     - 27.3
+     - 72
 
 4. Cell sizes
 =============
@@ -141,8 +149,28 @@ The signed-off cells and their sizes are given in the following table. The sizes
      - long size
      - 6.990 x 64.140
      - 448.339
+   * - bitcell_wr, replica_cell_wr_m2, dummy_cell_wr
+     - weak-read size, m = 2
+     - 4.590 x 3.940
+     - 18.085
+   * - precharge_wr
+     - weak-read pitch
+     - 4.590 x 3.500
+     - 16.065
+   * - column16_wr, column16_conv_wr, column16_conv_wr_m3
+     - weak-read size, CONV at m = 2 and 3
+     - 4.590 x 66.540
+     - 305.42
+   * - rbl_half_wr, rbl_half_wr_m3
+     - half replica line, six replica and two dummy cells, m = 2 and 3
+     - 4.590 x 35.020
+     - 160.74
+   * - rbl_stub_wr
+     - start stub line of the plan, six replica cells, m = 2
+     - 4.590 x 27.140
+     - 124.57
 
-The cell width is 2 (1.365 + L_PD + L_PG) um while the pull-up is no longer than L_PD + L_PG + 0.455 um. The height is 3.79 um for every size whose widths stay within 0.30 um for the pull-down, 0.15 um for the access and 0.30 um for the pull-up.
+The cell width is 2 (1.365 + L_PD + L_PG) um while the pull-up is no longer than L_PD + L_PG + 0.455 um. The height is 3.79 um for every size whose widths stay within 0.30 um for the pull-down, 0.15 um for the access and 0.30 um for the pull-up. The weak-read cell's 0.20 um access makes room for a 0.60 um replica access, so its height is 3.94 um.
 
 5. Layout derivation
 ====================
@@ -223,7 +251,7 @@ The pull-up length of the long cell was chosen with ``benches/write.sp`` on the 
 
 A straight-line fit to 1,200 pooled samples at 125 C (mean = 0.541 L - 225 mV with L in nm, sigma 20 mV) gives a mean of 5 sigma at about 0.60 um. Five blocks of 40 seeds at 0.605 um gave ratios of 4.91 to 6.46, so 0.605 um would pass or fail on the draw. The long cell uses 0.65 um. The lengths away from 0.6 um were run on the layout before its last change (the pull-up gate step), and the lengths of 0.595 to 0.61 um, run on both, moved by under 0.1 mV. The same study gave the minimum cell 244 mV over 22.6 mV at -40 C and 291 mV over 23.3 mV at 125 C. A plain ngspice run of the 0.605 um schematic with ``mos_sf_mismatch`` and the same seeds gave 166.8 mV over 15.6 mV at -40 C and 105.0 mV over 16.9 mV at 125 C, against 165.5 mV over 15.3 mV and 105.2 mV over 18.8 mV from the extracted layout.
 
-The project's configuration holds the long cell to these figures in three rows, given in the following table with their worst values from ``signoff run signoff/eritrack.toml`` on this release.
+The weak-read cell was sized with the same bench on its extracted layout (``signoff sim`` at sf, 1.08 V, -40 C and 125 C, 40 samples). A 0.13 um pull-up left samples at 0 mV at 125 C, a 0.20 um pull-up gave 150 to 233 mV (sigma 17.9 mV) and a 0.30 um pull-up 267 to 329 mV. The cell uses 0.20 um. The project's configuration holds the weak-read cell to these figures in three rows, which held the long cell in the first release with the same limits. The rows are given in the following table with their worst values from ``signoff run signoff/eritrack.toml`` on this release. The long cell gave 0.143, 128 mV and 80 mV in the first release.
 
 .. list-table::
    :header-rows: 1
@@ -235,17 +263,17 @@ The project's configuration holds the long cell to these figures in three rows, 
    * - write_margin
      - sf, 1.08 V, -40 C and 125 C, 40 samples
      - sigma / mean at most 0.2
-     - 0.143 at 125 C (0.081 at -40 C)
+     - 0.095 at 125 C (0.058 at -40 C)
    * - write_margin_mean
      - as above
      - mean at least 1 mV
-     - 128 mV at 125 C (182 mV at -40 C)
+     - 189 mV at 125 C (249 mV at -40 C)
    * - read_disturb
      - fs, 1.32 V, -40 C and 125 C, 40 samples, each sample
      - peak of a stored zero at most 540 mV
-     - 80 mV at 125 C
+     - 105 mV at -40 C
 
-The read-disturb bench (``benches/read_disturb.sp``) stores a zero on the BL side, raises WL and holds both bitlines at VDD through PMOS left on, the worst case for a read. The limit is half the lowest supply. In the study no sample flipped, and the minimum cell peaked at 233 mV at fs, 1.32 V and 125 C. The long cell's peak is the word-line edge coupling through its 2 um access gate.
+The read-disturb bench (``benches/read_disturb.sp``) stores a zero on the BL side, raises WL and holds both bitlines at VDD through PMOS left on, the worst case for a read. The limit is half the lowest supply. In the study no sample flipped, and the minimum cell peaked at 233 mV at fs, 1.32 V and 125 C. The long cell's peak is the word-line edge coupling through its 2 um access gate. Reads of the weak-read cell run at a lowered word-line level, so this full-level bench bounds its disturb from above.
 
 7. Bitline capacitance
 ======================
@@ -273,4 +301,4 @@ The hand value omits the Metal1 pad of the bitline contact and the coupling to t
 8. Sign-off status
 ==================
 
-Every cell of section 4 passes drc, lvs and pex in ``signoff run signoff/eritrack.toml``. The generator was also run over a range of sizes outside CI (lengths of 0.135 um, access lengths of 0.5, 1.205 and 3.4 um, pull-up lengths of 0.655 and 2.5 um, wider devices of 0.20, 0.45 and 0.30 um, each as bitcell, replica cell at m = 3, dummy cell and precharge, and a 16-row column at a 3.4 um access), and all 30 cells passed drc and lvs. The specification rows of the macro are open, as ``signoff/pending`` lists.
+Every cell of section 4 passes drc, lvs and pex in ``signoff run signoff/eritrack.toml``, with the replica control line on Metal3. The generator was also run over a range of sizes outside CI (lengths of 0.135 um, access lengths of 0.5, 1.205 and 3.4 um, pull-up lengths of 0.655 and 2.5 um, wider devices of 0.20, 0.45 and 0.30 um, each as bitcell, replica cell at m = 3, dummy cell and precharge, and a 16-row column at a 3.4 um access), and all 30 cells passed drc and lvs. The specification rows of the macro are open, as ``signoff/pending`` lists.

@@ -5,7 +5,7 @@ Eritrack design review table
 1. Findings on the plan
 =======================
 
-The plan was read against concrete failing cases before design work started. The table below gives each finding (R1 to R8 of the plan's review), its severity, the fix taken into the plan and the test or run that covers it. A finding whose part is not built yet names the step of the plan that builds its test.
+The plan was read against concrete failing cases before design work started. The table below gives each finding (R1 to R11 of the plan's review, R9 to R11 from its revision), its severity, the fix taken into the plan and the test or run that covers it. A finding whose part is not built yet names the step of the plan that builds its test.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,21 @@ The plan was read against concrete failing cases before design work started. The
      - medium
      - The start stub switches on the same edge as the real level-sense inverters, and the lower control line has an NMOS reset held on by precharge.
      - Not built yet. Back-to-back read runs of the timer bench at ss_hot (step 4).
+   * - R9
+     - A longer access pushed more of its channel charge onto the bitline than the first time scale allowed for, and six 2 um replica gates lifted a half replica line over the kit's 1.5 V limit.
+     - high
+     - The weak read comes from a lowered read level with a shorter access (0.20/0.80 um), and the development time counts the push, t_dev = (C_BL dV + Q_push) / I_cell. The replica control line moved from Metal2 beside the replica bitline to Metal3 over the cell centre, which cut their coupling from 2.41 fF to 0.57 fF a half line. The study also releases each replica precharge after its own control line has risen, so the push goes into VDD.
+     - The timing study, sections 2 and 4 (``benches/study/data_column.sp`` and ``benches/study/cascade.sp`` at the seven corners): push, Q_push and the peak of every line. ``tests/test_timing.py`` holds the development time against the hand formula. The read bench's peak figures are not built yet (step 6).
+   * - R10
+     - A one-stage start stub leaves the second stage's fixed delay in T, where the TMC triples it.
+     - high
+     - The plan's two-stage stub of the same replica cells was built and measured. It holds the fixed delays, but also 86 to 95 % of the line time, because the replica drains, the level-sense input and the precharge are most of a half line's load, so T falls under one unit. A start made of the cascade's own gates with the replica lines left out is proposed instead (timing study, section 8), and the reading of that change is in section 3 below.
+     - The timing study, sections 5 and 8 (``benches/study/cascade.sp`` with double = 0 and 1 at the seven corners, and ``benches/study/timers.sp``). The sae_mean_ratio row is not built yet (step 6).
+   * - R11
+     - The read-run cost of the plan left out switching logic and run length, so the read faults ran past the CI limit.
+     - high
+     - Read and timer runs stop at their later sense-enable edge, and a timer that has not fired reads the stop time. The faults aimed at Monte Carlo rows run at one corner.
+     - The read-path cost report in ``benches/cost`` (sections 6 to 10): an 820-device stand-in with a switching decoder and timer chain at ss_hot, and a deck that stops at its sense-enable edge run through ``signoff sim`` with and without the edge. The faults are not planted yet (steps 3 and 6).
 
 2. Cases from the second review
 ===============================

@@ -10,7 +10,7 @@ import tempfile
 
 from .measure import MeasureError
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)$")
 
 
 def figures(text):
@@ -27,6 +27,19 @@ def figures(text):
     return found
 
 
+def _absolute(line, deck_folder, root):
+    """An .include or .lib line with its relative path made absolute, from
+    the deck's folder or else the project root; kit files stay as written."""
+    words = line.split()
+    if len(words) < 2 or words[0].lower() not in (".include", ".lib") or os.path.isabs(words[1]):
+        return line
+    for base in (deck_folder, root):
+        path = os.path.normpath(os.path.join(base, words[1]))
+        if os.path.exists(path):
+            return " ".join([words[0], path] + words[2:])
+    return line
+
+
 def run(deck, cell, root, wanted, timeout=120):
     """Run deck with CELL replaced by cell, from a folder of its own; returns the wanted figures."""
     if not shutil.which("ngspice"):
@@ -35,7 +48,9 @@ def run(deck, cell, root, wanted, timeout=120):
     if not os.path.isfile(kit):
         raise MeasureError(f"no kit .spiceinit at {kit}")
     with open(deck) as handle:
-        text = handle.read().replace("CELL", cell).replace("build/spice/", os.path.join(os.path.abspath(root), "build", "spice", ""))
+        text = handle.read().replace("CELL", cell)
+    text = "\n".join(_absolute(line, os.path.dirname(os.path.abspath(deck)), os.path.abspath(root))
+                     for line in text.splitlines())
     folder = tempfile.mkdtemp(prefix="eritrack_bench_")
     try:
         shutil.copy(kit, folder)

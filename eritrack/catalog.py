@@ -32,5 +32,8 @@ CELLS = {
     "precharge_wr":         lambda: precharge("precharge_wr", WEAK_READ),
     "column16_wr":          lambda: column("column16_wr", WEAK_READ),
     "column16_conv_wr":     lambda: replica_column("column16_conv_wr", WEAK_READ, m=2),
+    "column16_conv_wr_m3":  lambda: replica_column("column16_conv_wr_m3", WEAK_READ, m=3),
     "rbl_half_wr":          lambda: replica_column("rbl_half_wr", WEAK_READ, replicas=6, m=2, rows=8),
+    "rbl_half_wr_m3":       lambda: replica_column("rbl_half_wr_m3", WEAK_READ, replicas=6, m=3, rows=8),
+    "rbl_stub_wr":          lambda: replica_column("rbl_stub_wr", WEAK_READ, replicas=6, m=2, rows=6),
 }

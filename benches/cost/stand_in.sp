@@ -6,12 +6,13 @@ Eritrack read-path stand-in
 
 .lib {models} {corner}
 .option seed={seed}
+.temp {temp}
 
-{bitcell}
+{bitcell}{gates}
 
-Vsupply VDD 0 1.2
+Vsupply VDD 0 {vdd}
 Vground VSS 0 0
-Vread WL0 0 PWL(0 0 100p 0 150p 1.2)
+Vread WL0 0 PWL(0 0 100p 0 150p {vdd})
 {word_lines}
 
 {array}
@@ -21,9 +22,10 @@ Vread WL0 0 PWL(0 0 100p 0 150p 1.2)
 .control
 set num_threads=1
 save {saved}
-tran {step} {stop} 0 {step} uic
+{stop_when}tran {step} {stop} 0 {step} uic
 let split = v(BL0) - v(BLB0)
 print split[length(split) - 1]
+{timing}
 rusage all
 .endc
 .end

@@ -2,18 +2,18 @@
 
 Eritrack is a Python library of SG13G2 1.2 V layout primitives and an array compiler for SRAM sense-enable timing. Every primitive is one Python description that yields both its SPICE subcircuit and its GDS, so schematic and layout cannot drift apart. The first product is a 16-word by 16-bit SRAM macro timed by a digitized cascade replica bitline (DCCRBD) with a timing multiplier, beside a conventional replica column on the same array.
 
-This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and a 16-row data column and CONV replica column in two sizes. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the open items in `signoff/pending`.
+This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and 16-row data and CONV replica columns in three sizes, among them the weak-read cell that the read timing study picked, with the 8-row half replica lines of the DCCRBD. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the study in the read timing study (`doc/timing_study.rst`), and the open items in `signoff/pending`.
 
 ## 1. Commands
 
-The project runs from the repository root after `python3 -m pip install -r requirements.txt`.
+The project runs from the repository root. `make` installs the Python packages of `requirements.txt` when one of them is missing.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell |
+| `make` | the main job: installs missing Python packages, then writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell |
 | `make test` | passes the tests: pytest, then the sign-off, which must end in SIGNOFF PASS or SIGNOFF OPEN |
 
-`python3 -m eritrack list` names the cells, and `python3 -m eritrack build CELL` writes one of them.
+`python3 -m eritrack list` names the cells, and `python3 -m eritrack build CELL` writes one of them. `benches/study/run_study.sh BENCH` runs a study deck at the seven corners through `signoff sim`, and `benches/study/summary.py` sums up its runs.
 
 ## 2. Sign-off
 
@@ -25,13 +25,13 @@ The repository is laid out as follows.
 
 | Path | Content |
 |---|---|
-| eritrack/ | tech (layers and rules), cell, mos (transistor generator), netlist, gds, tiler, measure and bench (figures of extracted netlists and study decks), catalog, command line |
+| eritrack/ | tech (layers and rules), cell, mos (transistor generator), netlist, gds, tiler, measure and bench (figures of extracted netlists and study decks), timing (hand formulas of the study), study (figures of study runs), catalog, command line |
 | eritrack/primitives/ | bitcell, replica cell and dummy cell; precharge |
 | eritrack/blocks/ | data column and CONV replica column |
-| benches/ | ngspice decks: the write-margin and read-disturb benches of the sign-off, the read-current study, and the run-cost stand-in (benches/cost) |
+| benches/ | ngspice decks: the write-margin and read-disturb benches of the sign-off, the read-current study, the read timing study (benches/study) and the run-cost stand-in (benches/cost) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/fixtures files from elsewhere, tests/faults planted faults |
-| doc/ | cell datasheet, design review table |
+| doc/ | cell datasheet, read timing study, design review table |
 | .ci/run | CI: installs the Python packages, runs `make` and `make test`, prints the pending list |
 
 ## 4. Packages
