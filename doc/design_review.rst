@@ -97,3 +97,45 @@ A second reading of the plan and the specification raised three cases. Each was 
      - The plan's own cost table puts a read run at 11 to 22 s and each read fault at 52 to 101 minutes on one core, so CI cannot end within 60 minutes.
      - Held in part. A stand-in of 960 devices (16 rows of the long cell in 10 columns, ``benches/cost``) took 3.9 s to set up alone, 5.35 s for a 1.3 ns read at a 20 ps step limit and 21.3 s at 2 ps, so 25 to 99 minutes a read fault on one core.
      - Still open and listed. A read run of about 1,000 devices in a fresh ngspice process cannot reach 4 s. The read path must be timed when it is drawn and either kept to about 700 devices or run with its set-up paid once; otherwise both read faults become 'tool:' rows, each tested at its worst corner across all cores. The rule is written into the pending rows of the two read faults.
+
+3. Reading of the timing study's proposed changes
+=================================================
+
+The changes that the read timing study proposes (section 10 of the study) were read by one reviewer who had only the plan, its review, the study with its decks and the specification. The reviewer ran copies of the study decks on the kit, reproduced the study's tt figures of ``timers.sp`` and ``cascade.sp`` to the picosecond, and worked the cases of the following table. No Monte Carlo was run in this reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In a second read one 3 ns cycle later, SAE_i is still high when the next word line rises (0.83 V at tt, and still high at the end of the 5.2 ns run at ss_hot). Its level-sense inverter pulls down through two 0.15/0.13 um NMOS in series against the sense inputs of all 36 TMC units, so the DCCRBD sense enable is still asserted at the second edge and a second read's T falls from 424 ps to 243 ps.
+     - high
+     - A 1/0.13 um NMOS reset on SAE_i held on by precharge, which brought SAE_i down by 2.41 ns at tt and 2.85 ns at ss_hot and made the second read repeat the first (T of 434 and 435 ps), at 10 ps later SAE_i. Taken into the plan for the timer blocks. A gated or buffered SAE_i is the alternative to weigh when the level-sense cell is drawn.
+     - The reviewer's back-to-back copies of ``timers.sp`` at tt and ss_hot, with and without the reset. In the project, the back-to-back reads of the timer bench at ss_hot (R8, step 4). Not built yet.
+   * - C2
+     - The untrimmed DCCRBD does not finish within a 1.5 ns clock-high phase, so the plan's statement that the unselected timer always completes fails on a 3 ns cycle.
+     - medium
+     - The read bench and the macro run with a high phase longer than the slowest DCCRBD output plus margin, and a timer that has not fired reads the stop time.
+     - The reviewer's back-to-back runs. In the project, the read bench's stop time (step 6). Not built yet.
+   * - C3
+     - ``timers.sp`` releases each replica precharge three inversions after its control input, which comes 16 to 31 ps after the line crosses half its level and up to 187 ps before it reaches 90 % at ss_hot. The peak table of the study came from ``cascade.sp``, which releases after five. With three, ``timers.sp`` peaked at 1.432 V (lower half) at ff_cold against 1.377 V.
+     - medium
+     - The release is five inversions, in every deck. The study's section 4 now names both figures, and the peak row of the read bench is to be kept at ff_cold with the read level's plus 3 sigma.
+     - The reviewer's runs of a half line at the seven corners with three and five inversions, and of ``timers.sp`` at ff_cold. In the project, the read bench's peak figures (step 6). Not built yet.
+   * - C4
+     - A second read gives a smaller split at CONV's sense enable than the first read started with uic, 116 mV against 128 mV at tt and 98 mV against 107 mV at ss_hot, with the CONV delay almost unchanged. The cause was not found.
+     - low
+     - bl_diff is measured on a second read.
+     - The reviewer's back-to-back runs. In the project, the read bench (step 6). Not built yet.
+   * - C5
+     - The study's first cause for a long T compared the line parts at m = 3 (212 ps) with the CONV delay at m = 2 (948 ps). Against the m = 3 CONV of ``timers.sp`` (588 ps) the line parts are 0.36 of it, about the plan's third, so the excess of T is the slope-dependent delay that the start of gates does not cancel, 212 ps at tt.
+     - low
+     - The study's section 7 restates the cause.
+     - Arithmetic on the study's figures, and an m = 2 CONV in the ``timers.sp`` set-up (800 ps).
+
+The reviewer found the following sound. The precharge held through the control-line edge draws 73 to 137 uA and 1.6 to 2.7 fC a half line and shortens its delay by 2 to 8 ps. The late release is needed at ff_cold, where a half line released at the clock edge peaked at 1.501 V at the 552 mV level and 1.504 V at 574 mV. The lower control line's reset brings it to -4 mV before the second edge. The sae_mean_ratio row is out of reach at the points run: against the m = 3 CONV, the whole backward path taken off (trim 18) gives a ratio of 1.70, and against an m = 2 CONV the ratio reaches 1.25 only with the whole backward path taken off. A faster TMC unit does not change 3T. The reviewer could not check a higher level-sense trip (the run gave no start edge), other hold lengths or m for the halves, a faster unit, Monte Carlo, the generator's droop under the NMOS drivers, or a Metal2 netlist for the 2.41 fF coupling figure.

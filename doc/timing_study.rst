@@ -30,16 +30,19 @@ The study picks a weak-read data cell, a lowered read word-line level from a dra
      - 3 for CONV and for the DCCRBD halves (2 was also run)
      - ``column16_conv_wr_m3``, ``rbl_half_wr_m3``
    * - Level-sense inverter
-     - PMOS 4/0.13 (two fingers), NMOS two 0.15/0.13 in series, trip 0.70 V at tt
+     - PMOS 4/0.13 (two fingers), NMOS two 0.15/0.13 in series, trip 0.74 V at tt
      - ``level_sense``, netlist only
    * - Replica precharge release
-     - three inversions after the line's own control input
+     - five inversions after the line's own control input
      - ``hold``, netlist only
+   * - SAE_i reset
+     - NMOS 1/0.13 held on by precharge (design review, section 3, C1)
+     - netlist only
    * - TMC unit
      - two NAND2 and one inverter, sizes of ``benches/study/tmc_parts.sp``
      - ``tmc_unit``, netlist only
    * - N
-     - 12 forward and 24 backward units (8 overflows at tt)
+     - 12 forward and 24 backward units. Eight run out at T of 6.55 units, and 12 run out at ss_hot
      - ``tmc12``, netlist only
    * - Start of the TMC
      - the cascade's own gates with the replica lines left out (section 5)
@@ -48,9 +51,9 @@ The study picks a weak-read data cell, a lowered read word-line level from a dra
      - none holds the mean row (section 7)
      -
 
-The binding rows that this point can meet, and the one it cannot, are summed up in section 8. The sae_mean_ratio row is out of reach with the planned DCCRBD at 16 rows, for the reasons of section 7.
+The trip of the level-sense inverter, from a DC sweep of ``level_sense`` in plain ngspice, is 0.743 V at tt, 0.718 V at tt_cold, 0.789 V at tt_hot, 0.677 V at ss_hot, 0.833 V at ff_cold, 0.778 V at sf and 0.706 V at fs. The binding rows that this point can meet, and the one it cannot, are summed up in section 8. The sae_mean_ratio row is out of reach with the planned DCCRBD at 16 rows, for the reasons of section 7.
 
-The study decks are in ``benches/study``. Every figure below was made by ``benches/study/run_study.sh BENCH`` from the repository root, which runs ``signoff sim signoff/eritrack.toml BENCH`` at each corner with the generator's level of that corner (``--at level=``) on the extracted netlists of the listed cells. Parts that are not drawn yet are SPICE subcircuits of kit devices in ``timer_parts.sp``, ``tmc_parts.sp``, ``tmc_long.sp`` and ``read_level_parts.sp``. The per-corner statistics come from ``benches/study/summary.py BENCH FIGURE ...``, which reads the run logs. All runs use one thread, and the Monte Carlo runs use the seeds 1 to 40 of ``signoff sim``.
+The study decks are in ``benches/study``. Unless its section says otherwise, every figure below was made by ``benches/study/run_study.sh BENCH`` from the repository root, which runs ``signoff sim signoff/eritrack.toml BENCH`` at each corner with the generator's level of that corner (``--at level=``) on the extracted netlists of the listed cells. Parts that are not drawn yet are SPICE subcircuits of kit devices in ``timer_parts.sp``, ``tmc_parts.sp``, ``tmc_long.sp`` and ``read_level_parts.sp``. The per-corner statistics come from ``benches/study/summary.py BENCH FIGURE ...``, which reads the run logs. All runs use one thread, and the Monte Carlo runs use the seeds 1 to 40 of ``signoff sim``.
 
 2. Data column
 ==============
@@ -233,7 +236,7 @@ Over 40 samples at tt the level has a sigma of 7.4 mV (532 to 567 mV). A fixed 5
 
 A replica control line rising to the read level pushes charge into its floating replica bitline through the overlap of the replica access gates and through the wire that runs beside the bitline. With the control line on Metal2 beside the bitline, a half line of six m = 3 replica cells of a 0.15/0.50 um access was lifted to 1.52 V at ff_cold, and half lines of the 2 um cell to 1.58 V (m = 1) and 1.88 V (m = 3) at tt. These were exploratory runs of toy decks outside ``benches/study``. The 1.5 V limit of the kit leaves only 180 mV above a 1.32 V supply.
 
-Two changes bring every line under the limit. The replica control line runs on Metal3 over the cell centre, which cut the extracted coupling of a half line from 2.41 fF to 0.57 fF. Each replica precharge is released three inversions after its own control input, so the push of the rising control line flows into VDD. The peaks of ``benches/study/cascade.sp`` are given in the following table, with the release after the edge and, at two corners, with the release at the clock edge.
+Two changes bring every line under the limit. The replica control line runs on Metal3 over the cell centre, which cut the extracted coupling of a half line from 2.41 fF to 0.57 fF. Each replica precharge is released five inversions after its own control input, so the push of the rising control line flows into VDD. Three inversions release the line before its control line has settled at every corner, by up to 187 ps at ss_hot, and gave 1.432 V at ff_cold in the reading of design review, section 3, C3, so every study deck now uses five. The peaks of ``benches/study/cascade.sp`` are given in the following table, with the release after the edge and, at two corners, with the release at the clock edge.
 
 .. list-table::
    :header-rows: 1
@@ -244,8 +247,8 @@ Two changes bring every line under the limit. The replica control line runs on M
      - Lower half, m = 3 (V)
      - Replica stub (V)
    * - tt
-     - 1.208
-     - 1.235
+     - 1.207
+     - 1.234
      - 1.246
      - 1.240
    * - ss_hot
@@ -255,16 +258,16 @@ Two changes bring every line under the limit. The replica control line runs on M
      - 1.111
    * - ff_cold
      - 1.329
-     - 1.362
+     - 1.361
      - 1.377
      - 1.369
    * - other four corners
      - 1.207 to 1.208
-     - 1.231 to 1.239
+     - 1.230 to 1.239
      - 1.241 to 1.253
      - 1.235 to 1.245
 
-With the release at the clock edge the same deck gave 1.349 V (lower half, m = 3) and 1.351 V (stub) at tt, and 1.498 V for both at ff_cold (``CORNERS="tt ff_cold" benches/study/run_study.sh cascade --at late=0``). That is 2 mV under the limit at the generator's ff_cold level of 552 mV, with no margin for the level's own spread.
+With the release at the clock edge the same deck gave 1.349 V (lower half, m = 3) and 1.351 V (stub) at tt, and 1.498 V and 1.499 V at ff_cold (``CORNERS="tt ff_cold" benches/study/run_study.sh cascade --at late=0``). That is 2 mV under the limit at the generator's ff_cold level of 552 mV, with no margin for the level's own spread.
 
 The data bitline peaks at 1.247 V at tt in ``benches/study/timers.sp``. No node of the study decks reaches 1.5 V with the release after the edge.
 
@@ -287,81 +290,81 @@ Each stage delay D of ``benches/study/cascade.sp`` runs from the stage's control
      - F2, m = 3
      - S2, m = 3
    * - tt
-     - 948
-     - 357
-     - 144
+     - 943
+     - 354
+     - 141
      - 176
      - 122
-     - 316
-     - 117
+     - 313
+     - 114
      - 154
      - 95
    * - tt_cold
-     - 928
-     - 373
-     - 131
+     - 925
+     - 371
+     - 129
      - 176
      - 105
-     - 328
-     - 107
+     - 326
+     - 105
      - 157
      - 83
    * - tt_hot
-     - 1017
-     - 354
-     - 162
+     - 1010
+     - 350
+     - 159
      - 184
      - 139
-     - 314
-     - 132
+     - 311
+     - 130
      - 158
      - 109
    * - ss_hot
-     - 1681
-     - 611
-     - 257
+     - 1674
+     - 607
+     - 254
      - 304
      - 216
-     - 531
-     - 207
+     - 527
+     - 204
      - 263
      - 168
    * - ff_cold
-     - 595
-     - 221
-     - 91
+     - 591
+     - 219
+     - 89
      - 111
      - 77
-     - 198
-     - 74
+     - 196
+     - 72
      - 97
      - 61
    * - sf
-     - 961
-     - 384
-     - 135
+     - 958
+     - 382
+     - 133
      - 183
      - 107
-     - 336
-     - 110
+     - 334
+     - 108
      - 163
      - 85
    * - fs
-     - 1023
-     - 346
-     - 164
+     - 1017
+     - 343
+     - 161
      - 180
      - 143
-     - 306
-     - 134
-     - 155
+     - 304
+     - 130
+     - 154
      - 112
 
 The fixed part of a stage is more than twice its line part at every corner. F1 holds the control line's ramp, the release, the level-sense lag and the inverter and driver to the next line. F2 holds the same without the driver. The line parts at m = 3 are only 19 % shorter than at m = 2, because the replica drains grow with m.
 
-The two-stage replica stub of the plan, two lines of the same six replica cells with their own level-sense inverters, drivers and releases, gave a start that trails the cascade's SAE_i by only 22 to 67 ps (``t_replica_ps``): the stub holds 95 % of the cascade delay at every corner. A half line's capacitance is mostly the part that the stub shares with it, namely the replica drains, the level-sense input and the precharge, so the stub keeps the line time as well as the fixed delays. The interval T that it leaves is under one TMC unit.
+The two-stage replica stub of the plan, two lines of the same six replica cells with their own level-sense inverters, drivers and releases, gave a start that trails the cascade's SAE_i by only 22 to 68 ps (``t_replica_ps``): the stub holds 95 % of the cascade delay at every corner. A half line's capacitance is mostly the part that the stub shares with it, namely the replica drains, the level-sense input and the precharge, so the stub keeps the line time as well as the fixed delays. The interval T that it leaves is under one TMC unit.
 
-A start made of the cascade's own gates with the replica lines left out (an inverter takes the place of each line, and six m = 3 replica gates load the second driver) gave a start of 223 to 555 ps and an interval T of 206 to 615 ps at m = 3. This start holds the fixed gate delays but not the part of F that follows the line's slope, so T is longer than S1 + S2 by 71 to 240 ps.
+A start made of the cascade's own gates with the replica lines left out (an inverter takes the place of each line, and six m = 3 replica gates load the second driver) gave a start of 248 to 618 ps and an interval T of 178 to 545 ps at m = 3. This start holds the fixed gate delays but not the part of F that follows the line's slope, so T is longer than S1 + S2 by 45 to 172 ps.
 
 6. TMC
 ======
@@ -382,28 +385,86 @@ The backward unit delay is the step of the DCCRBD output from one trim to the ne
      - sf
      - fs
    * - Backward unit (ps)
-     - 63.5
-     - 62.6
+     - 63.4
+     - 62.9
      - 64.9
      - no output
-     - 42.4
-     - 61.8
+     - 42.6
+     - 61.9
      - 64.9
    * - T over the unit
-     - 6.6
-     - 6.3
-     - 7.5
+     - 5.2
+     - 4.6
+     - 6.1
      - over 12
-     - 6.3
-     - 6.6
-     - 7.4
+     - 5.0
+     - 5.0
+     - 5.9
 
-T spans 6.3 to 7.5 units where the TMC fires, above the 3.5 units that the plan asks for, and more than 12 units at ss_hot, so 12 forward units do not cover the slowest corner at this point. The 40 samples at tt landed on two capture counts, 8 and 9 (section 7), so the TMC output moved in steps of two units, 127 ps, as design review R3 warns.
+T spans 4.6 to 6.1 units where the TMC fires, above the 3.5 units that the plan asks for, and more than 12 units at ss_hot (T of 593 ps), so 12 forward units do not cover the slowest corner at this point. ``benches/study/tmc.sp`` on its own gives a forward unit of 62.2 ps and a backward unit of 62.5 ps at tt, and ``tests/test_timing.py`` holds its capture count and output against T over the unit at intervals of 150 and 350 ps (3 and 7 units, 660 and 1352 ps). The 12-unit TMC holds 360 devices.
+
+The unit itself was studied on ``benches/study/tmc.sp`` and ``benches/study/tmc_reset.sp`` (8 forward units, ideal 40 ps edges on START and SAE_i, plain ngspice runs with the tool's substitutions). The figures per corner are given in the following table. The offset t0 is that of k = floor((T - t0) / tau), and c is the output less T less 2 k tau_b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Forward unit (ps)
+     - Backward unit (ps)
+     - t0 (ps)
+     - c (ps)
+     - Longest T for 8 units (ps)
+   * - tt
+     - 62.2
+     - 62.5
+     - -86.5
+     - 126.7
+     - 407
+   * - tt_cold
+     - 61.8
+     - 61.8
+     - -85.5
+     - 125.2
+     - 404
+   * - tt_hot
+     - 63.5
+     - 64.2
+     - -88.7
+     - 131.1
+     - 416
+   * - ss_hot
+     - 98.8
+     - 98.1
+     - -135.3
+     - 194.0
+     - 646
+   * - ff_cold
+     - 41.4
+     - 42.0
+     - -57.7
+     - 87.9
+     - 272
+   * - sf
+     - 61.2
+     - 61.1
+     - -85.1
+     - 124.4
+     - 400
+   * - fs
+     - 63.2
+     - 63.9
+     - -87.4
+     - 129.8
+     - 414
+
+At every corner t0 is -1.40 units and c is 2.0 backward units, so the output is T + 2 k tau_b + c, and a trim of d units takes d tau_b off while d is under 2k. A unit of 62 ps is slower than the 45 to 55 ps the plan hoped for. Over 216 size sets of plain chains the fastest balanced unit was 58 to 59 ps, because the capture NAND hangs on every chain node. Over 40 samples at tt the unit delay had a sigma of 1.08 ps forward and 1.06 ps backward, and the output at T = 250 ps 4.45 ps, with every sample on 5 units. Near a unit edge the capture latch resolves slowly: within 15 ps under an edge c grows by up to 117 ps, but the output stays monotonic in T. Eight forward units run out once T reaches 6.55 units, and the study's T needs more (section 7), so the TMC is 12 units long. In 84 runs of two reads with a 1 ns low phase (seven corners, four intervals, three orders of the falling edges) the second count always equalled the first. One hazard remains: when START falls before SAE_i with the chain full, OUT rises about 140 ps into the low phase.
+
+The backward unit inverts through its capture NAND and keeps its inverter as a load. With the edge passed through the inverter instead, as first planned, SAE_i falling cleared the backward path one unit at a time, which took 1.16 ns at tt and 1.83 ns at ss_hot, and a second read at ss_hot gave no output at all.
 
 7. Timers together
 ==================
 
-``benches/study/timers.sp`` holds the read column, the CONV timer (m = 3) and the DCCRBD timer (two m = 3 halves, the start of section 5 and the 12-unit TMC) on one word-line edge, with the release after the edge. It prints the CONV and DCCRBD sense-enable delays from the word line at half the level, the split at each, the start, T, the capture count and the DCCRBD output at each start-depth trim from 0 to 12 units. The nominal figures at each corner are given in the following table.
+``benches/study/timers.sp`` holds the read column, the CONV timer (m = 3) and the DCCRBD timer (two m = 3 halves, the start of section 5, the SAE_i reset and the 12-unit TMC) on one word-line edge, with the release five inversions after each edge. It prints the CONV and DCCRBD sense-enable delays from the word line at half the level, the split at each, the start, T, the capture count, the peak of every line and the DCCRBD output at each start-depth trim from 0 to 12 units. The nominal figures at each corner (``benches/study/run_study.sh timers``) are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -418,126 +479,208 @@ T spans 6.3 to 7.5 units where the TMC fires, above the 3.5 units that the plan 
      - Ratio, trim 0
      - Ratio, trim 12
    * - tt
-     - 588
-     - 128.3
-     - 355
-     - 424
-     - 9
-     - 2138
-     - 3.64
-     - 2.27 (40 samples)
+     - 609
+     - 133.1
+     - 466
+     - 327
+     - 7
+     - 1887
+     - 3.1
+     - 1.85
    * - tt_cold
-     - 515
-     - 133.0
-     - 350
-     - 392
-     - 8
-     - 1955
-     - 3.79
-     - 2.34
+     - 531
+     - 137.2
+     - 459
+     - 290
+     - 6
+     - 1743
+     - 3.28
+     - 1.86
    * - tt_hot
-     - 657
-     - 119.0
-     - 362
-     - 484
-     - 10
-     - 2430
-     - 3.70
-     - 2.51
+     - 686
+     - 124.1
+     - 478
+     - 397
+     - 8
+     - 2114
+     - 3.08
+     - 1.95
    * - ss_hot
-     - 983
-     - 107.1
-     - 553
-     - 756
+     - 1026
+     - 111.7
+     - 740
+     - 593
      - 12 (all)
      - none by 4 ns
      - none
      - none
    * - ff_cold
-     - 380
-     - 130.6
-     - 235
-     - 269
-     - 8
-     - 1309
-     - 3.45
-     - 2.11
+     - 397
+     - 137.2
+     - 306
+     - 211
+     - 6
+     - 1186
+     - 2.99
+     - 1.7
    * - sf
-     - 527
-     - 117.4
-     - 360
-     - 408
-     - 9
-     - 2115
-     - 4.02
-     - 2.61
+     - 546
+     - 121.7
+     - 473
+     - 309
+     - 7
+     - 1857
+     - 3.4
+     - 2.04
    * - fs
-     - 678
-     - 142.6
-     - 351
-     - 480
-     - 9
-     - 2201
-     - 3.25
-     - 2.10
+     - 702
+     - 147.5
+     - 462
+     - 385
+     - 8
+     - 2086
+     - 2.97
+     - 1.86
 
-The Monte Carlo run of ``timers.sp`` at tt with 40 samples (``CORNERS=tt benches/study/run_study.sh timers --samples 40``, summed up by ``benches/study/summary.py timers ... --gaps``) is given in the following table. One sample of the 40 (seed 24) captured all 12 units at a T of 436 ps and never fired, so the figures are of the other 39.
+The Monte Carlo runs with 40 samples at each corner (``benches/study/run_study.sh timers --samples 40``, summed up by ``benches/study/summary.py timers FIGURE ... --gaps``, which leaves out a run whose DCCRBD never fired) are given in the following table. The ratios are means over the samples of the per-sample ratio, as the sae_mean_ratio row takes them, and the splits are the mean minus 3 sigma, as the bl_diff row takes them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Mean
-     - Sigma
-     - Least
-     - Greatest
-   * - CONV SAE (ps)
-     - 585.7
-     - 15.65
-     - 539.6
-     - 614.3
-   * - T (ps)
-     - 421.5
-     - 8.31
-     - 406.6
-     - 436.7
-   * - DCCRBD SAE, trim 0 (ps)
-     - 2090
-     - 61.8
-     - 1984
-     - 2171
-   * - Ratio, trim 0
-     - 3.57
-     - 0.117
-     - 3.31
-     - 3.80
-   * - Ratio, trim 12
-     - 2.27
-     - 0.104
-     - 2.07
-     - 2.46
-   * - Split at CONV SAE (mV)
-     - 122.2
-     - 8.88
-     - 107.4
-     - 143.5
-   * - Split at DCCRBD SAE, trim 0 (mV)
-     - 441.4
-     - 26.9
-     - 385.5
-     - 495.4
+   * - Corner
+     - Samples that fired
+     - CONV SAE mean (ps)
+     - CONV SAE sigma (ps)
+     - T mean (ps)
+     - T sigma (ps)
+     - Ratio, trim 0
+     - Ratio, trim 12
+     - Split at CONV SAE, mean minus 3 sigma (mV)
+     - Split at DCCRBD SAE, trim 0, mean minus 3 sigma (mV)
+     - Capture counts (samples)
+   * - tt
+     - 40
+     - 612.3
+     - 13.7
+     - 328.9
+     - 10.4
+     - 3.09
+     - 1.85
+     - 97.9
+     - 323.6
+     - 7 (40)
+   * - tt_cold
+     - 40
+     - 534.0
+     - 12.2
+     - 291.9
+     - 11.7
+     - 3.33
+     - 1.92
+     - 102.4
+     - 346.2
+     - 6 (23), 7 (17)
+   * - tt_hot
+     - 39
+     - 688.5
+     - 14.9
+     - 398.1
+     - 10.2
+     - 3.05
+     - 1.92
+     - 91.9
+     - 299.2
+     - 7 (8), 8 (31), 12 (1)
+   * - ss_hot
+     - 1
+     - 1032
+     - 22.8
+     - 597.8
+     - 21.2
+     - none
+     - none
+     - 80.7
+     - none
+     - 8 (1), 12 (39)
+   * - ff_cold
+     - 40
+     - 398.8
+     - 9.05
+     - 211.9
+     - 5.80
+     - 3.01
+     - 1.73
+     - 106.9
+     - 341.4
+     - 6 (24), 7 (16)
+   * - sf
+     - 40
+     - 548.1
+     - 11.5
+     - 311.1
+     - 12.2
+     - 3.38
+     - 2.03
+     - 90.1
+     - 328.4
+     - 6 (5), 7 (35)
+   * - fs
+     - 40
+     - 705.1
+     - 17.0
+     - 386.8
+     - 9.87
+     - 2.92
+     - 1.82
+     - 108.0
+     - 328.8
+     - 7 (12), 8 (28)
 
-The capture counts of the samples, seed by seed from 1 to 40, were 9 8 8 8 9 9 8 9 8 8 9 9 8 9 9 8 9 9 9 8 8 8 9 12 9 8 9 9 8 8 9 9 8 8 8 8 9 8 9 9. The sigma of the DCCRBD delay over that of CONV is 3.95, set by the split of the samples between two counts. Without the quantization, three times the sigma of T over the sigma of CONV gives 1.59. Both are far above the goal of 0.65. The CONV timer's own mean minus 3 sigma of the split is 95.6 mV.
+At tt every sample captured 7 units, so the quantization of design review R3 did not appear there, and the sigma of the DCCRBD delay (14.2 ps) over that of CONV (13.7 ps) is 1.04. Three times the sigma of T over the sigma of CONV is 2.28. At the other corners the samples split between two counts and the sigma ratio at trim 0 rises to 2.3 to 5.2. At ss_hot T spans all 12 forward units in 39 samples, so nothing is injected into the backward path and the DCCRBD never fires within the 4 ns run. In one sample at tt_hot (T of 417 ps) the count also reached 12.
 
-At ss_hot T spans all 12 forward units, so nothing is injected into the backward path and the DCCRBD never fires within the 4 ns run. The DCCRBD output trails CONV by a factor of 3.25 to 4.02 untrimmed, and the full trim of 12 units still leaves it well over the 1.2 limit. The first-order design of the plan asks for T of about a third of the CONV line time, but two things in this array make T about 0.7 of the whole CONV delay.
+The DCCRBD output trails CONV by a factor of 2.92 to 3.38 untrimmed, and the full trim of 12 units still leaves it at 1.73 to 2.03. The line parts of the halves are not the cause. At m = 3 they add up to 210 ps at tt, 0.34 of the CONV delay of ``timers.sp``, which is about the third of the plan's model. T is longer than the line parts by 117 ps at tt (45 to 172 ps over the corners in ``cascade.sp``), because the start of gates cancels the gate delays of the two stages but not the part that follows the line's slope, the level-sense lag on a slow ramp and the release transient. A replica stub cancels that part too, but it takes the line time with it (section 5). So T is 0.54 of the CONV delay at tt, and 3T alone is 1.6 times CONV.
 
-- A half line does not have half the capacitance of a CONV line. Its six m = 3 replica drains, its level-sense input and its precharge stay whole, so the line parts S1 + S2 at m = 3 add up to 212 ps at tt against a CONV delay of 948 ps in the same deck (section 5), where the plan's model gives a sixth of the CONV line time for each half.
-- The fixed delays of the two stages (470 ps at tt for m = 3) are as long as the whole CONV delay. The replica stub cancels them but takes the line time with them (section 5), and a start of gates cancels only their gate part, so T keeps 71 to 240 ps of slope-dependent delay that the TMC then triples.
-
-A trim in whole units takes off at most the backward path, 2k units, so the DCCRBD output cannot come below SAE_i plus the capture delay. SAE_i alone comes 779 ps after the word line at tt, 1.33 times the CONV delay.
+A trim in whole units takes off at most the backward path, 2k units, so the DCCRBD output cannot come below SAE_i plus the capture delay. SAE_i alone comes 793 ps after the word line at tt (start 466 ps and T 327 ps), 1.30 times the CONV delay. The two cascade stages carry two fixed parts of about 310 ps and 150 ps against the single fixed part of CONV, and their slope-dependent lag adds to both. A slower read does not help within the access row: the line time that a weaker cell adds grows in both timers, while the 1.5 ns access caps the CONV delay near 1.05 ns.
 
 8. Margins against the rows
 ===========================
+
+The clock-to-data-out budget at tt is estimated from unit delays in the following table. The unit is one NAND2 and one inverter of the TMC, 62 ps forward at tt in ``benches/study/tmc.sp``, and the word-line step is the driver delay in ``timers.sp`` from its input edge to the word line at half the level. The periphery is not built, so its stages are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Estimate (ps)
+     - Basis
+   * - Clock buffer
+     - 62
+     - two inverters, one unit
+   * - Decoder
+     - 124
+     - two NAND levels and an inverter, two units
+   * - Word-line driver
+     - 48
+     - measured, input edge to the word line at half the level
+   * - Word line to SAE, CONV
+     - 612
+     - measured, mean of 40 samples at tt (section 7)
+   * - SAE buffer
+     - 62
+     - two inverters, one unit
+   * - Sense amplifier
+     - 90
+     - about one and a half units
+   * - Output latch
+     - 62
+     - one unit
+   * - Total with CONV
+     - 1060
+     - against 1500
+   * - Total with the DCCRBD, trim 0
+     - 2338
+     - against 1500
+
 
 The predictions of the study for each binding row are given in the following table. They are netlist-level figures with a source at the generator's level, and the read path, the sense amplifier, the periphery and the macro are not built.
 
@@ -551,19 +694,19 @@ The predictions of the study for each binding row are given in the following tab
      - State
    * - bl_diff
      - mean minus 3 sigma at least 50 mV
-     - With CONV selected, 95.6 mV at tt (40 samples) and 107 to 143 mV nominal at the seven corners. With the DCCRBD selected, over 380 mV, since it fires late.
+     - With CONV selected, 80.7 mV at ss_hot (the worst) to 108.0 mV at fs, 40 samples at each corner. With the DCCRBD selected, 299 to 346 mV where it fires, since it fires late, and no sense enable at ss_hot.
      - Met with margin on either timer, at the cost of a slow read. The band of 55 to 70 mV that the plan asks for, and with it the catch of the trimmed-TMC fault, is not reached (section 11).
    * - sae_mean_ratio
      - 0.8 to 1.2
-     - 3.25 to 4.02 untrimmed, 2.10 to 2.61 at the full trim of 12 units, no output at ss_hot
+     - 2.92 to 3.38 untrimmed and 1.73 to 2.03 at the full trim of 12 units, 40 samples at each corner, no output at ss_hot
      - Out of reach with the planned DCCRBD at 16 rows (section 7 and section 9).
    * - sigma_ratio (goal)
      - at most 0.65
-     - 3.95 at tt, 1.59 without the capture quantization
-     - Out of reach at this point, since T is 0.72 of the CONV delay and not a third.
+     - 1.04 at tt (14.2 ps over 13.7 ps), three times the sigma of T over that of CONV 2.28, and 2.3 to 5.2 at the other corners
+     - Out of reach at this point, since T is 0.54 of the CONV delay and not a third.
    * - clk_to_dout
      - at most 1.5 ns at tt
-     - CONV SAE 588 ps after the word line at tt. The periphery budget of the plan (0.45 ns) gives about 1.04 ns. The DCCRBD untrimmed would give 2.59 ns.
+     - 1.06 ns at tt with CONV selected and 2.34 ns with the DCCRBD untrimmed (table above)
      - Met with the CONV timer selected, by estimate. Fails with the DCCRBD selected.
    * - sa_offset
      - sigma at most 15 mV
@@ -593,23 +736,25 @@ Three points were run against the sae_mean_ratio row. Each is given in the follo
      - Toy decks of bitcell_long half lines, outside ``benches/study``.
    * - 2
      - The weak-read cell at m = 2, the plan's two-stage replica stub, release after each control line.
-     - T of 22 to 67 ps at the seven corners, under one unit of 63 ps, so the TMC has nothing to multiply.
+     - T of 22 to 68 ps at the seven corners, under one unit of 62 ps, so the TMC has nothing to multiply.
      - ``benches/study/run_study.sh cascade`` (``t_replica_ps``)
    * - 3
      - The weak-read cell at m = 3 in both timers, a start of the cascade's own gates, a 12-unit TMC, release after each control line.
-     - Ratio 3.25 to 4.02 untrimmed and 2.10 to 2.61 with the full trim of 12 units. At ss_hot the TMC overflows and never fires.
+     - Ratio 2.92 to 3.38 untrimmed and 1.73 to 2.03 with the full trim of 12 units, 40 samples at each corner. At ss_hot the TMC overflows in 39 samples of 40 and never fires.
      - ``benches/study/run_study.sh timers``
 
 An exploratory toy of the third point at tt with a VDD-proportional level and a slower TMC reached a ratio of 1.05 at a trim of 10 units, but only because that trim took off the whole backward path, so the TMC multiplied nothing and the timer had become a CCRBD with a longer delay. That point is not a DCCRBD and is not proposed.
 
-The analysis of section 7 puts the row out of reach for a DCCRBD of 12 replica cells on 8-cell halves under the 1.5 ns access of the specification. A ratio of 1 needs T near a third of the CONV line time, and that needs half lines whose fixed capacitance is small against their replica drains and fixed delays that are small against the bitline time. Both grow with the array: at 64 rows the CONV line time is four times longer and the cascade's fixed delays stay as they are. The row stays pending with the best figure of attempt 3, and the change proposed for the architecture is in section 10.
+The analysis of section 7 puts the row out of reach for a DCCRBD of 12 replica cells on 8-cell halves under the 1.5 ns access of the specification. A ratio of 1 needs the two stages' fixed delays and their slope-dependent lag to be small against the bitline time, and at 16 rows they are as long as the whole CONV delay. To first order, and not run, they stay as they are at 64 rows while the CONV line time grows four times. The row stays pending with the best figure of attempt 3, and the changes proposed for the architecture are in section 10.
 
 10. Proposed changes
 ====================
 
-The study proposes the following changes to the architecture. Each was read by one reviewer who had only the plan, this study and the specification (design review table, section 3).
+The study proposes the following changes to the architecture. A first set was read by one reviewer who had only the plan, this study and the specification, and the reading added the SAE_i reset, the five-inversion release and the high phase (design review table, section 3).
 
-- Each replica precharge is released a fixed delay after its own control line rises, not at the clock edge, so that no replica line exceeds the kit's 1.5 V limit at ff_cold.
+- Each replica precharge is released five inversions after its own control input, not at the clock edge, so that no replica line exceeds the kit's 1.5 V limit at ff_cold.
+- SAE_i has an NMOS reset held on by precharge, so that a second read one cycle later starts with the TMC cleared (design review, section 3, C1).
+- The clock-high phase of the read bench and the macro outlasts the slowest DCCRBD output, and a timer that has not fired reads the stop time (C2). bl_diff is taken on a second read (C4).
 - The replica control line runs on Metal3 over the cell centre, away from the replica bitline.
 - The word lines and replica control lines are pulled up from the read level through an NMOS with its gate at VDD.
 - The TMC start comes from the cascade's own gates with the replica lines left out, since a stub of the same replica cells holds 95 % of the line time.
@@ -621,15 +766,15 @@ The study proposes the following changes to the architecture. Each was read by o
 
 Both read faults were previewed against the clean figures of section 7, without a run of their own, because the clean design already fails the row that each must fail.
 
-- replica_count_cut (the DCCRBD cut to six replica cells) must fail sae_mean_ratio. The clean design fails that row by a factor of 2.1 or more at every corner, so no run can tell the fault from the clean design. It was not run.
-- tmc_backward_trimmed (a backward path of N units) must fail bl_diff. With N backward units the output comes k units earlier, which is the output at a trim equal to the capture count. At tt that is the output at trim 8 or 9, 1578 or 1516 ps after the word line on the mean of the 40 samples, where the split averages 335 or 321 mV (``timers.sp``). The fault would pass bl_diff and would not be caught at this point.
+- replica_count_cut (the DCCRBD cut to six replica cells) must fail sae_mean_ratio. The clean design fails that row by a factor of 1.73 or more at every corner, so no run can tell the fault from the clean design. It was not run.
+- tmc_backward_trimmed (a backward path of N units) must fail bl_diff. With N backward units the output comes k units earlier, which is the output at a trim equal to the capture count. At tt, where every sample captured 7 units, that is the output at trim 7, 1441 ps after the word line on the mean of the 40 samples, where the split averages 305 mV (``timers.sp``). The fault would pass bl_diff and would not be caught at this point.
 
 The plan's rule applies: a preview that passes its row means the operating point is wrong. No point of this study brings the DCCRBD near the CONV delay (section 9), so the catch of both faults is unmet with the mean row.
 
 12. Read-path cost
 ==================
 
-The cost of a read run was measured on an 820-device stand-in with a switching decoder and a 24-unit timer chain at ss_hot (read-path cost report, sections 6 to 10). A run that stops at its sense-enable edge takes 4.98 s at a 20 ps step limit and 10.37 s at 5 ps, to 2.8 ns. A run to 4.5 ns, the stop time of the replica-count fault, takes 6.69 s and 15.05 s. The bitline split moves 0.12 mV between 20 ps and 2 ps, but the sense-enable time moves 19 ps, so timing figures need a 5 ps step limit or finer. The CI estimate of the plan is 26.9 minutes at 5 ps (36.1 minutes with the 34 % spread), under the 45 minutes asked, and it misses at 2 ps (55.2 minutes, 74.0 with the spread). The study's own timer deck has about 700 devices, and its ``signoff sim`` runs took 38 to 48 s each at tt on a loaded machine at a 2 ps step limit to 4 ns, which is the cost that the read bench must cut by stopping at its edge and a coarser step.
+The cost of a read run was measured on an 820-device stand-in with a switching decoder and a 24-unit timer chain at ss_hot (read-path cost report, sections 6 to 10). A run that stops at its sense-enable edge takes 4.98 s at a 20 ps step limit and 10.37 s at 5 ps, to 2.8 ns. A run to 4.5 ns, the stop time of the replica-count fault, takes 6.69 s and 15.05 s. The bitline split moves 0.12 mV between 20 ps and 2 ps, but the sense-enable time moves 19 ps, so timing figures need a 5 ps step limit or finer. The CI estimate of the plan is 26.9 minutes at 5 ps (36.1 minutes with the 34 % spread), under the 45 minutes asked, and it misses at 2 ps (55.2 minutes, 74.0 with the spread). The study's own timer deck has 751 devices (the 12-unit TMC is 360 of them), and its 280 Monte Carlo runs at a 2 ps step limit to 4 ns took about 35 minutes on six cores, about 45 s a run, on a machine shared with other runs. That is the cost that the read bench must cut by stopping at its edge and a coarser step.
 
 A deck that ends its transient with ``stop when`` keeps its measures under ``signoff``, and a form that measures only when the edge was reached and otherwise prints the stop time gives a figure in both cases with no error (read-path cost report, section 9). The read bench will use that form.
 
@@ -640,9 +785,9 @@ The following were not run or not built.
 
 - The read path cell, the sense amplifier, the periphery and the macro, so every row figure is a netlist-level prediction with ideal clock edges and an ideal precharge drive.
 - The timer decks take a source at the generator's settled level of each corner. The generator's droop on the edge, its rise and its 7.4 mV level sigma are not in the timer figures, and the generator's runs were plain ngspice runs with the tool's substitutions, not ``signoff sim``.
-- Monte Carlo at corners other than tt, and the dV mean minus 3 sigma at each corner with the data cell's mismatch. The cost of 280 runs of the 700-device timer deck (about 40 s each at a 2 ps step) was spent on the tt run instead, since the nominal corners already place the mean row out of reach.
+- Back-to-back reads in the study decks (the reading of design review, section 3, ran them on copies).
 - The 0.9 V stretch point and the crossings of the specification's section on corners.
-- Back-to-back reads, the DRBD and CCRBD variants, and the sympy comparison.
+- The DRBD and CCRBD variants, and the sympy comparison.
 - The level-sense trip study over trip points other than the chosen inverter and the 0.15/0.50 um NMOS inverter of the first runs.
 - A run of either read fault (section 11).
 - Section 4's 1.5 V excursions of the long cell and of the 0.15/0.50 um access were toy decks outside ``benches/study``, and the read-current sigmas of section 2 are plain ngspice runs, not reproduced by a committed deck.

@@ -40,8 +40,10 @@ def _absolute(line, deck_folder, root):
     return line
 
 
-def run(deck, cell, root, wanted, timeout=120):
-    """Run deck with CELL replaced by cell, from a folder of its own; returns the wanted figures."""
+def run(deck, cell, root, wanted, timeout=120, params=None):
+    """Run deck with CELL replaced by cell, from a folder of its own; returns the wanted figures.
+
+    params sets .param values after the deck's own, as signoff sim --at does."""
     if not shutil.which("ngspice"):
         raise MeasureError("ngspice is not on the PATH")
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
@@ -49,8 +51,16 @@ def run(deck, cell, root, wanted, timeout=120):
         raise MeasureError(f"no kit .spiceinit at {kit}")
     with open(deck) as handle:
         text = handle.read().replace("CELL", cell)
-    text = "\n".join(_absolute(line, os.path.dirname(os.path.abspath(deck)), os.path.abspath(root))
-                     for line in text.splitlines())
+    lines = [_absolute(line, os.path.dirname(os.path.abspath(deck)), os.path.abspath(root))
+             for line in text.splitlines()]
+    for name, value in (params or {}).items():
+        if not name.isidentifier():
+            raise MeasureError(f"parameter name {name!r} is not an identifier")
+        end = max((n for n, line in enumerate(lines) if line.strip().lower() == ".end"), default=None)
+        if end is None:
+            raise MeasureError(f"{deck} has no .end line to set {name} before")
+        lines.insert(end, f".param {name} = {value}")
+    text = "\n".join(lines) + "\n"
     folder = tempfile.mkdtemp(prefix="eritrack_bench_")
     try:
         shutil.copy(kit, folder)

@@ -45,6 +45,17 @@ def test_failing_deck_fails(tmp_path):
         run(os.path.join(CASES, "broken.sp"), "bitcell", str(tmp_path), ["read_current_ua"])
 
 
+def test_parameter_is_set_before_the_end(tmp_path):
+    found = run(os.path.join(CASES, "parameter.sp"), "bitcell", str(tmp_path), ["doubled"], params={"base": 21})
+    assert found == {"doubled": 42}
+
+
+@pytest.mark.parametrize("params", [{"not a name": 1}, {"base": "21 extra"}])
+def test_bad_parameter_fails(tmp_path, params):
+    with pytest.raises(MeasureError):
+        run(os.path.join(CASES, "parameter.sp"), "bitcell", str(tmp_path), ["doubled"], params=params)
+
+
 def test_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MeasureError, match="ngspice is not on the PATH"):

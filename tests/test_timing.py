@@ -36,6 +36,18 @@ def test_development_time_agrees_with_the_data_column():
     assert 0.7 < hand / found["t_dev_ps"] < 1.3
 
 
+def test_capture_count_and_output_follow_the_interval():
+    wanted = ["capture_count", "out_ps", "tau_ps", "tau_back_ps"]
+    short, long = (run(os.path.join(STUDY, "tmc.sp"), "tmc8", ROOT, wanted, params={"t": f"{interval}p"})
+                   for interval in (150, 350))
+    steps = long["capture_count"] - short["capture_count"]
+    print(f"counts {short['capture_count']:.0f} and {long['capture_count']:.0f}, tau {short['tau_ps']:.1f} ps")
+    assert abs(steps - 200 / short["tau_ps"]) <= 1
+    assert 0.67 < long["capture_count"] / (350 / long["tau_ps"]) < 1.5
+    hand = 200 + 2 * steps * short["tau_back_ps"]
+    assert 0.95 < (long["out_ps"] - short["out_ps"]) / hand < 1.05
+
+
 # ----------------------------------------------------------------------------
 # Formulas
 # ----------------------------------------------------------------------------

@@ -21,9 +21,8 @@ fixed and line parts of the cascade stages and their start stubs
 
 * ----------------------------------------------------------------------------
 * Clock, read level and releases
-* The read level is the generator's settled level at the corner (--at level=).
-
 * ----------------------------------------------------------------------------
+* The read level is the generator's settled level at the corner (--at level=).
 
 Vdd      vdd    0      {vdd}
 Vrl      rl     0      {level}
@@ -33,9 +32,9 @@ Vfree    free   0      pwl(0 0 150p 0 160p {vdd})
 Xhold    clkb   held   vdd    0      hold
 Xdrive   clkb   rwl    rl     vdd    0      rl_driver
 .if (released == 1)
-Xsel     held   rel    vdd    0      buffer
+Xrelease clkb   rel    vdd    0      hold
 .else
-Xsel     free   rel    vdd    0      buffer
+Xrelease free   rel    vdd    0      buffer
 .endif
 
 .subckt buffer A Y VDD VSS
@@ -60,11 +59,10 @@ Xls_u2   rblu2  lsu2   vdd    0      level_sense
 Xinv_u2  lsu2   lsub2  vdd    0      inv
 Xdrv_l2  lsub2  rwll2  rl     vdd    0      rl_driver
 Xrst_l2  rwll2  pre    0      0      sg13_lv_nmos w=0.3u l=0.13u
-Xhold_l2 lsub2  heldl2 vdd    0      hold
 .if (released == 1)
-Xsel_l2  heldl2 rell2  vdd    0      buffer
+Xrel_l2   lsub2  rell2  vdd    0      hold
 .else
-Xsel_l2  free   rell2  vdd    0      buffer
+Xrel_l2   free   rell2  vdd    0      buffer
 .endif
 Xlo2     rbll2  rwll2  rell2  vdd    0      rbl_half_wr
 Xls_l2   rbll2  saei2  vdd    0      level_sense
@@ -83,11 +81,10 @@ Xls_u3   rblu3  lsu3   vdd    0      level_sense
 Xinv_u3  lsu3   lsub3  vdd    0      inv
 Xdrv_l3  lsub3  rwll3  rl     vdd    0      rl_driver
 Xrst_l3  rwll3  pre    0      0      sg13_lv_nmos w=0.3u l=0.13u
-Xhold_l3 lsub3  heldl3 vdd    0      hold
 .if (released == 1)
-Xsel_l3  heldl3 rell3  vdd    0      buffer
+Xrel_l3   lsub3  rell3  vdd    0      hold
 .else
-Xsel_l3  free   rell3  vdd    0      buffer
+Xrel_l3   free   rell3  vdd    0      buffer
 .endif
 Xlo3     rbll3  rwll3  rell3  vdd    0      rbl_half_wr_m3
 Xls_l3   rbll3  saei3  vdd    0      level_sense
@@ -106,11 +103,10 @@ Xls_s1   rbls1  lss1   vdd    0      level_sense
 Xinv_s1  lss1   lss1b  vdd    0      inv
 Xdrv_s2  lss1b  rwls2  rl     vdd    0      rl_driver
 Xrst_s2  rwls2  pre    0      0      sg13_lv_nmos w=0.3u l=0.13u
-Xhold_s2 lss1b  helds2 vdd    0      hold
 .if (released == 1)
-Xsel_s2  helds2 rels2  vdd    0      buffer
+Xrel_s2   lss1b  rels2  vdd    0      hold
 .else
-Xsel_s2  free   rels2  vdd    0      buffer
+Xrel_s2   free   rels2  vdd    0      buffer
 .endif
 Xstub2   rbls2  rwls2  rels2  vdd    0      rbl_stub_wr
 Xls_s2   rbls2  startr vdd    0      level_sense
@@ -126,8 +122,7 @@ Xinv_q1b lsq1   lsq1b  vdd    0      inv
 Xdrv_q2  lsq1b  rwlq2  rl     vdd    0      rl_driver
 Xrst_q2  rwlq2  pre    0      0      sg13_lv_nmos w=0.3u l=0.13u
 Xgates   rwlq2  vdd    0      replica_gates
-Xhold_q2 lsq1b  heldq2 vdd    0      hold
-Xbuf_q2  heldq2 relq2  vdd    0      buffer
+Xhold_q2 lsq1b  relq2  vdd    0      hold
 Xinv_q2  relq2  lin2   vdd    0      inv
 Xls_q2   lin2   startl vdd    0      level_sense
 Xld_q2   startl loadq  vdd    0      inv

@@ -32,11 +32,13 @@ XUP      RL     AH     Y      VSS    sg13_lv_nmos w=4u    l=0.13u ng=2
 XDOWN    Y      A      VSS    VSS    sg13_lv_nmos w=0.5u  l=0.13u
 .ends rl_driver
 
-* replica precharge release, three inversions after the control line's input
+* replica precharge release, five inversions after the control line's input
 .subckt hold A P VDD VSS
 X1       A      H1     VDD    VSS    inv
 X2       H1     H2     VDD    VSS    inv
-X3       H2     P      VDD    VSS    inv
+X3       H2     H3     VDD    VSS    inv
+X4       H3     H4     VDD    VSS    inv
+X5       H4     P      VDD    VSS    inv
 .ends hold
 
 * ----------------------------------------------------------------------------

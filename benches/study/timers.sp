@@ -15,9 +15,8 @@ read path of the study with the CONV and DCCRBD timers
 
 * ----------------------------------------------------------------------------
 * Clock, read level and releases
-* The read level is the generator's settled level at the corner (--at level=).
-
 * ----------------------------------------------------------------------------
+* The read level is the generator's settled level at the corner (--at level=).
 
 Vdd      vdd    0      {vdd}
 Vrl      rl     0      {level}
@@ -35,7 +34,7 @@ Xcolumn  bl     blb    wl     0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b vdd 0 column16
 Xload    bl     blb    vdd    0      bitline_load
 
 * ----------------------------------------------------------------------------
-* CONV, m = 2
+* CONV, m = 3
 * ----------------------------------------------------------------------------
 
 Xdrive_c clkb   rwlc   rl     vdd    0      rl_driver
@@ -56,6 +55,7 @@ Xreset_l rwll   pre    0      0      sg13_lv_nmos w=0.3u l=0.13u
 Xhold_l  lsub   heldl  vdd    0      hold
 Xlo      rbll   rwll   heldl  vdd    0      rbl_half_wr_m3
 Xls_l    rbll   saei   vdd    0      level_sense
+Xreset_i saei   pre    0      0      sg13_lv_nmos w=1u l=0.13u
 
 * start: the same gates with the replica lines left out
 Xinv_q1  held   lin1   vdd    0      inv

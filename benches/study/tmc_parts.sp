@@ -12,9 +12,8 @@ XN       Y      A      VSS    VSS    sg13_lv_nmos w=0.50u l=0.13u
 .ends inv_tmc
 
 * chain NAND
-* A is the timed input, on the device next to the output. B holds still
-* during a pass. Its PMOS is wide because it forces the backward pair of a
-* frozen unit high, which sets most of the fixed output offset.
+* A is the timed input. The B pull-up is wide because it forces the backward
+* pair of a frozen unit high, and so sets most of the fixed output offset.
 .subckt nand2 A B Y VDD VSS
 XPA      Y      A      VDD    VDD    sg13_lv_pmos w=1.30u l=0.13u ng=2
 XPB      Y      B      VDD    VDD    sg13_lv_pmos w=0.80u l=0.13u ng=2
@@ -99,7 +98,7 @@ XF7      F6     N7     VSS    A7     N7     F7     VDD    VSS    tmc_unit
 XF8      F7     N8     VSS    A8     N8     OUT    VDD    VSS    tmc_unit
 .ends tmc_forward8
 
-* backward units with SAE_I high, driven by a falling IN
+* backward units with SAE_I high
 .subckt tmc_backward8 IN OUT VDD VSS
 XB8      IN     VDD    VDD    B8     U7     H8     VDD    VSS    tmc_unit
 XB7      U7     VDD    VDD    B7     U6     H7     VDD    VSS    tmc_unit

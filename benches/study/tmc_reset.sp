@@ -49,11 +49,16 @@ run
 let half = v(vdd)[0] / 2
 let last = length(time) - 1
 meas tran fall_at  when v(start)=$&half fall=1
+meas tran sense_at when v(sae_i)=$&half fall=1
 meas tran again_at when v(start)=$&half rise=2
 let before = again_at - 20p
-let first = floor(mean(time lt fall_at) * length(time)) - 1
 
-* first and second capture count
+* first count before either input falls
+* SAE_I falling first releases the frozen front, which then runs on.
+let count_at = fall_at - (fall_at - sense_at) * (sense_at lt fall_at)
+let first = floor(mean(time lt count_at) * length(time)) - 1
+
+* capture counts
 let capture_count = 0
 let capture_count_second = 0
 foreach node a1 a2 a3 a4 a5 a6 a7 a8
@@ -86,8 +91,9 @@ foreach node xtmc.f1 xtmc.f2 xtmc.f3 xtmc.f4 xtmc.f5 xtmc.f6 xtmc.f7 xtmc.b2 xtm
   let busy = busy + (v($node) gt half)
 end
 let idle_ps = (vecmax((busy gt 0) * low_phase * time) - fall_at) * 1e12
-meas tran idle_errors find busy at=$&before
+let busy_nodes = busy[floor(mean(time lt before) * length(time)) - 1]
 echo "idle_ps = $&idle_ps"
+echo "busy_nodes = $&busy_nodes"
 .endc
 
 .end
