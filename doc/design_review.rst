@@ -64,8 +64,8 @@ The plan was read against concrete failing cases before design work started. The
    * - R10
      - A one-stage start stub leaves the second stage's fixed delay in T, where the TMC triples it.
      - high
-     - The plan's two-stage stub of the same replica cells was built and measured. It holds the fixed delays, but also 86 to 95 % of the line time, because the replica drains, the level-sense input and the precharge are most of a half line's load, so T falls under one unit. A start made of the cascade's own gates with the replica lines left out is proposed instead (timing study, section 8), and the reading of that change is in section 3 below.
-     - The timing study, sections 5 and 8 (``benches/study/cascade.sp`` with double = 0 and 1 at the seven corners, and ``benches/study/timers.sp``). The sae_mean_ratio row is not built yet (step 6).
+     - The plan's two-stage stub of the same replica cells was built and measured. It holds the fixed delays, but also 86 to 95 % of the line time, because the replica drains, the level-sense input and the precharge are most of a half line's load, so T falls under one unit. A start made of the cascade's own gates with the replica lines left out is proposed instead (timing study, sections 5 and 10), and the reading of that change is in section 3 below. Even so, the sae_mean_ratio row is out of reach at 16 rows (timing study, section 9).
+     - The timing study, sections 5 and 7 (``benches/study/cascade.sp`` with double = 0 and 1 at the seven corners, and ``benches/study/timers.sp`` with 40 samples at each corner). The sae_mean_ratio row is not built yet (step 6).
    * - R11
      - The read-run cost of the plan left out switching logic and run length, so the read faults ran past the CI limit.
      - high

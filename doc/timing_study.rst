@@ -58,7 +58,7 @@ The study decks are in ``benches/study``. Unless its section says otherwise, eve
 2. Data column
 ==============
 
-The data column is ``column16_wr`` with its precharge, the idle input pair of a latch sense amplifier (two fingers of 2/0.5 um on each bitline, 1 um2 a side for the 8 mV offset target) and the drains of a 1/0.13 um write driver. Word line 0 reads a stored zero. The figures of ``benches/study/data_column.sp`` at each corner are given in the following table. C_BL is the charge of a 2 nA.s current step into BLB over its voltage step, I_cell is C_BL times the slope of the split between 30 and 60 mV, the push is the rise of BL above VDD on the word-line edge, the dip is the lowest BLB minus BL on that edge, and t_dev runs from the word line at half the level to a split of 75 mV.
+The data column is ``column16_wr`` with its precharge, the idle input pair of a latch sense amplifier (two fingers of 2/0.5 um on each bitline, 1 um2 a side for the 8 mV offset target) and the drains of a 1/0.13 um write driver. Word line 0 reads a stored zero. The figures of ``benches/study/data_column.sp`` at each corner are given in the following table. C_BL is a charge of 2.1 fC (20 uA for 105 ps) put into BLB after the read, over its voltage step, I_cell is C_BL times the slope of the split between 30 and 60 mV, the push is the rise of BL above VDD on the word-line edge, the dip is the lowest BLB minus BL on that edge, and t_dev runs from the word line at half the level to a split of 75 mV.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The data column is ``column16_wr`` with its precharge, the idle input pair of a 
      - 490
      - 420
 
-The hand value is t_dev = (C_BL dV + Q_push) / I_cell with the figures of the same run. It lies within 0.80 to 1.21 of the simulated time, because the current rises while the word line settles and I_cell is taken from one stretch of the slope. ``tests/test_timing.py`` holds the two within 0.7 to 1.3 on the schematic netlist (195 ps simulated against 163 ps by hand at tt). The extracted bitline is 15.7 fF, about half the 30 fF of the plan's first estimate, so the cell current that the time scale asks for is halved too. Both bitlines rise on the word-line edge by about 47 mV, and the differential push against the read is only 5 to 7 mV.
+The hand value is t_dev = (C_BL dV + Q_push) / I_cell with the figures of the same run. A DC run of the cell at the 548 mV level in ``benches/study/read_level_tracking.sp`` gives 3.67 uA against the 3.21 uA of the slope. It lies within 0.80 to 1.21 of the simulated time, because the current rises while the word line settles and I_cell is taken from one stretch of the slope. ``tests/test_timing.py`` holds the two within 0.7 to 1.3 on the schematic netlist (195 ps simulated against 163 ps by hand at tt). The extracted bitline is 15.7 fF, about half the 30 fF of the plan's first estimate, so the cell current that the time scale asks for is halved too. Both bitlines rise on the word-line edge by about 47 mV, and the differential push against the read is only 5 to 7 mV.
 
 The cell at 0.55 V drew 6.2 % sigma of read current over 40 samples at tt (a plain ngspice operating point with ``mos_tt_mismatch``, outside ``signoff``). The 0.15/0.50 um access at 0.52 V drew 11.0 % and the 0.15/2.0 um access at 0.75 V 3.95 % in the same run, which is why the access is 0.80 um long and 0.20 um wide. The write-margin and read-disturb rows of the project moved to the new cell with their limits, and ``signoff run signoff/eritrack.toml`` gave 0.095 sigma over mean at sf, 1.08 V, 125 C (mean 189 mV) and a worst read bump of 105 mV at fs, 1.32 V, -40 C. A pull-up of 0.13 um left samples unwritten at 125 C in the same bench, so the pull-up is 0.20 um.
 
