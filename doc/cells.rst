@@ -251,7 +251,7 @@ The pull-up length of the long cell was chosen with ``benches/write.sp`` on the 
 
 A straight-line fit to 1,200 pooled samples at 125 C (mean = 0.541 L - 225 mV with L in nm, sigma 20 mV) gives a mean of 5 sigma at about 0.60 um. Five blocks of 40 seeds at 0.605 um gave ratios of 4.91 to 6.46, so 0.605 um would pass or fail on the draw. The long cell uses 0.65 um. The lengths away from 0.6 um were run on the layout before its last change (the pull-up gate step), and the lengths of 0.595 to 0.61 um, run on both, moved by under 0.1 mV. The same study gave the minimum cell 244 mV over 22.6 mV at -40 C and 291 mV over 23.3 mV at 125 C. A plain ngspice run of the 0.605 um schematic with ``mos_sf_mismatch`` and the same seeds gave 166.8 mV over 15.6 mV at -40 C and 105.0 mV over 16.9 mV at 125 C, against 165.5 mV over 15.3 mV and 105.2 mV over 18.8 mV from the extracted layout.
 
-The weak-read cell was sized with the same bench on its extracted layout (``signoff sim`` at sf, 1.08 V, -40 C and 125 C, 40 samples). A 0.13 um pull-up left samples at 0 mV at 125 C, a 0.20 um pull-up gave 150 to 233 mV (sigma 17.9 mV) and a 0.30 um pull-up 267 to 329 mV. The cell uses 0.20 um. The project's configuration holds the weak-read cell to these figures in three rows, which held the long cell in the first release with the same limits. The rows are given in the following table with their worst values from ``signoff run signoff/eritrack.toml`` on this release. The long cell gave 0.143, 128 mV and 80 mV in the first release.
+The weak-read cell was sized with the same bench on extracted layouts (``signoff sim`` at sf, 1.08 V, -40 C and 125 C, 40 samples), the 0.13 and 0.30 um pull-ups as scratch builds that are not in the catalogue. A 0.13 um pull-up left samples at 0 mV at 125 C, a 0.20 um pull-up gave 150 to 233 mV (sigma 17.9 mV) and a 0.30 um pull-up 267 to 329 mV. The cell uses 0.20 um. The project's configuration holds the weak-read cell to these figures in three rows, which held the long cell in the first release with the same limits. The rows are given in the following table with their worst values from ``signoff run signoff/eritrack.toml`` on this release. The long cell gave 0.143, 128 mV and 80 mV in the first release.
 
 .. list-table::
    :header-rows: 1

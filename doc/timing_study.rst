@@ -542,7 +542,7 @@ The backward unit inverts through its capture NAND and keeps its inverter as a l
      - 2.97
      - 1.86
 
-The Monte Carlo runs with 40 samples at each corner (``benches/study/run_study.sh timers --samples 40``, summed up by ``benches/study/summary.py timers FIGURE ... --gaps``, which leaves out a run whose DCCRBD never fired) are given in the following table. The ratios are means over the samples of the per-sample ratio, as the sae_mean_ratio row takes them, and the splits are the mean minus 3 sigma, as the bl_diff row takes them.
+The Monte Carlo runs with 40 samples at each corner (``benches/study/run_study.sh timers --samples 40``, summed up by ``benches/study/summary.py timers FIGURE ... --gaps``, which leaves out a run whose DCCRBD never fired, and whose ``--worst bl_diff_conv_mv`` names ss_hot) are given in the following table. The ratios are means over the samples of the per-sample ratio, as the sae_mean_ratio row takes them, and the splits are the mean minus 3 sigma, as the bl_diff row takes them.
 
 .. list-table::
    :header-rows: 1

@@ -16,10 +16,10 @@ from .measure import MeasureError
 
 
 def runs(folder, bench, wanted, gaps=False):
-    """{run name: {figure: value}} for every run of bench under folder.
+    """({run name: {figure: value}}, [runs left out]) for bench under folder.
 
     A run that lacks a wanted figure fails, or with gaps=True is left out
-    and named in the second value returned."""
+    and named in the list."""
     logs = sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "run.log")))
     if not logs:
         raise MeasureError(f"{folder}: no run logs of bench {bench}")
@@ -37,7 +37,7 @@ def runs(folder, bench, wanted, gaps=False):
         found[name] = {figure: values[figure] for figure in wanted}
     if not found:
         raise MeasureError(f"{folder}: no run of bench {bench} has {', '.join(wanted)}")
-    return (found, left_out) if gaps else found
+    return found, left_out
 
 
 def statistics(values):

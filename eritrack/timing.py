@@ -28,16 +28,3 @@ def units_captured(interval, tau, offset=0.0):
     # a part in 1e9 absorbs float rounding at an exact edge
     return math.floor((interval - offset) / tau * (1 + 1e-9))
 
-
-def thermometer_count(levels, half):
-    """Units reached, from the forward NAND outputs (low once reached).
-
-    The reached units must form an unbroken run from the first unit; any
-    other pattern is a capture that went wrong and is refused."""
-    if not levels:
-        raise MeasureError("no unit levels to count")
-    reached = [level < half for level in levels]
-    count = reached.index(False) if False in reached else len(reached)
-    if any(reached[count:]):
-        raise MeasureError(f"capture pattern is not a thermometer code: {''.join('1' if r else '0' for r in reached)}")
-    return count

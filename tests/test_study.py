@@ -13,7 +13,8 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def test_runs_are_read_per_sample():
-    found = runs(os.path.join(CASES, "study"), "timers", ["sae_conv_ps", "capture_count"])
+    found, left_out = runs(os.path.join(CASES, "study"), "timers", ["sae_conv_ps", "capture_count"])
+    assert left_out == []
     assert found == {"tt_sample_1": {"sae_conv_ps": 580.5, "capture_count": 9},
                      "tt_sample_2": {"sae_conv_ps": 600.5, "capture_count": 8}}
 

@@ -10,7 +10,7 @@ from eritrack import netlist
 from eritrack.bench import run
 from eritrack.catalog import CELLS
 from eritrack.measure import MeasureError
-from eritrack.timing import development_time, thermometer_count, units_captured
+from eritrack.timing import development_time, units_captured
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STUDY = os.path.join(ROOT, "benches", "study")
@@ -42,7 +42,8 @@ def test_capture_count_and_output_follow_the_interval():
                    for interval in (150, 350))
     steps = long["capture_count"] - short["capture_count"]
     print(f"counts {short['capture_count']:.0f} and {long['capture_count']:.0f}, tau {short['tau_ps']:.1f} ps")
-    assert abs(steps - 200 / short["tau_ps"]) <= 1
+    hand_steps = units_captured(350e-12, short["tau_ps"] * 1e-12) - units_captured(150e-12, short["tau_ps"] * 1e-12)
+    assert abs(steps - hand_steps) <= 1
     assert 0.67 < long["capture_count"] / (350 / long["tau_ps"]) < 1.5
     hand = 200 + 2 * steps * short["tau_back_ps"]
     assert 0.95 < (long["out_ps"] - short["out_ps"]) / hand < 1.05
@@ -79,14 +80,3 @@ def test_units_captured_refuses_an_interval_under_the_offset():
     with pytest.raises(MeasureError, match="shorter"):
         units_captured(5e-12, 50e-12, 10e-12)
 
-
-@pytest.mark.parametrize("levels, count", [([0.0, 0.1, 1.2, 1.2], 2), ([1.2, 1.2], 0), ([0.0, 0.0, 0.0], 3),
-                                           ([0.59, 0.61], 1)])
-def test_thermometer_count(levels, count):
-    assert thermometer_count(levels, 0.6) == count
-
-
-@pytest.mark.parametrize("levels", [[0.0, 1.2, 0.0], [1.2, 0.0], []])
-def test_broken_capture_pattern_fails(levels):
-    with pytest.raises(MeasureError):
-        thermometer_count(levels, 0.6)
