@@ -50,7 +50,7 @@ The plan was read against concrete failing cases before design work started. The
      - One input device shrunk to minimum gave a smaller offset sigma, and a narrow bisection gave a void measure.
      - high
      - The input pair has a low W/L and a large area, and the offset search spans the full input range of both signs.
-     - Not built yet. The sa_input_shrunk fault and a test of the search on a flip outside the usual bracket (step 3).
+     - The offset bench spans plus and minus VDD and prints the span end where no flip is found (``benches/offset.sp``). ``tests/test_sense_amp.py`` finds a flip at 358 mV with the BL fingers shrunk to 0.15/0.13 um and the span end of 1200 mV with them tied off. The shrunk fault confirmed the case on the drawn cell: its sigma stays under 15 mV at ff_cold, so the fault sa_input_shrunk on the one-corner sigma row is not caught and stays pending, while sa_input_shrunk_mean on sa_offset_high_ff_cold is caught (sense amplifier datasheet, section 9).
    * - R8
      - A slow start copy and a lower-half control line that took 2.3 to 3.7 ns to discharge let the next read start with replica cells on.
      - medium
@@ -91,8 +91,8 @@ A second reading of the plan and the specification raised three cases. Each was 
      - Fixed. The long cell's pull-up is 0.65 um (7.0 sigma at 125 C), held by the project rows write_margin, write_margin_mean and read_disturb. The macro's own write driver is not built yet (step 5), so the rows use a 1/0.13 um NMOS driver in the bench.
    * - 2
      - The offset row bounds only the sigma, so a systematic offset common to every sample passes, and a corner where no sample flips prints the span end 40 times with a sigma of 0.
-     - Held for the plan by reading the row: its statistic is the sigma alone. The sense amplifier is not built, so nothing was simulated.
-     - Not built yet (step 3). The rule is written into the pending row of the sense amplifier: its offset bench must also hold the magnitude of the mean plus 3 sigma under 50 mV at every corner with the output latch loaded, and fail on any sample at the span end.
+     - Held. The sigma row alone passes a shrunk input device: on the drawn cell with both BL fingers at 0.15/0.13 um the mean offset at ff_cold was 480.6 mV and the sigma 9.31 mV over 40 samples (the fault copy of ``signoff run``).
+     - Fixed. The project rows sa_offset_high and sa_offset_low hold the mean plus and minus 3 sigma within 50 mV at the seven corners, with the output latch loaded, and a sample at the span end reads VDD in mV, far past either limit. On the drawn cell the worst values are 28.2 and -30.5 mV at ff_cold, 40 samples (``signoff sim signoff/eritrack.toml offset``, sense amplifier datasheet, section 5).
    * - 3
      - The plan's own cost table puts a read run at 11 to 22 s and each read fault at 52 to 101 minutes on one core, so CI cannot end within 60 minutes.
      - Held in part. A stand-in of 960 devices (16 rows of the long cell in 10 columns, ``benches/cost``) took 3.9 s to set up alone, 5.35 s for a 1.3 ns read at a 20 ps step limit and 21.3 s at 2 ps, so 25 to 99 minutes a read fault on one core.

@@ -2,6 +2,7 @@
 # bench.py    runs a study deck in ngspice and reads its figures
 # ============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -21,9 +22,12 @@ def figures(text):
         if not match:
             continue
         try:
-            found[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise MeasureError(f"figure {match.group(1)} is not a number: {match.group(2)}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {match.group(1)} is not finite: {match.group(2)}")
+        found[match.group(1)] = value
     return found
 
 

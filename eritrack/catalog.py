@@ -4,7 +4,10 @@
 
 from .blocks.column import column, replica_column
 from .primitives.bitcell import LONG, MINIMUM, WEAK_READ, Sizes, bitcell, dummy_cell, replica_cell
+from .primitives.guard_ring import guard_ring
+from .primitives.level_sense import level_sense
 from .primitives.precharge import precharge
+from .primitives.sense_amp import sense_amp
 
 # end of the generator's range: the longest access of the study, widest replica
 RANGE_END = Sizes(l_ax=3400, l_pu=2500)
@@ -36,4 +39,9 @@ CELLS = {
     "rbl_half_wr":          lambda: replica_column("rbl_half_wr", WEAK_READ, replicas=6, m=2, rows=8),
     "rbl_half_wr_m3":       lambda: replica_column("rbl_half_wr_m3", WEAK_READ, replicas=6, m=3, rows=8),
     "rbl_stub_wr":          lambda: replica_column("rbl_stub_wr", WEAK_READ, replicas=6, m=2, rows=6),
+    "sense_amp":            lambda: sense_amp("sense_amp"),
+    "guard_ring_p":         lambda: guard_ring("guard_ring_p", 2000, 1500, "p"),
+    "guard_ring_n":         lambda: guard_ring("guard_ring_n", 2000, 1500, "n"),
+    "level_sense":          lambda: level_sense("level_sense", WEAK_READ),
+    "level_sense_reset":    lambda: level_sense("level_sense_reset", WEAK_READ, reset=True),
 }

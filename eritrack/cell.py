@@ -87,6 +87,19 @@ class Cell:
     doc: str = ""
     feedthrough: tuple = ()     # ports that only pass through on metal
 
+    def transposed(self, name=None):
+        """The same cell mirrored about the diagonal, x and y exchanged."""
+        cell = Cell(name or self.name, list(self.ports), list(self.devices), [], {}, [], self.height, self.width,
+                    self.doc, self.feedthrough)
+        if self.instances:
+            raise CellError(f"{self.name}: only a flat cell can be transposed")
+        for layer, boxes in self.shapes.items():
+            cell.shapes[layer] = [(y0, x0, y1, x1) for x0, y0, x1, y1 in boxes]
+        for pin in self.pins:
+            x0, y0, x1, y1 = pin.rect
+            cell.pins.append(Pin(pin.net, pin.layer, (y0, x0, y1, x1)))
+        return cell
+
     # ------------------------------------------------------------------------
     # Drawing
     # ------------------------------------------------------------------------
@@ -148,7 +161,7 @@ class Cell:
             raise CellError(f"{self.name}: a port is listed twice")
         if self.width <= 0 or self.height <= 0:
             raise CellError(f"{self.name}: no size")
-        if not self.devices and not self.instances:
+        if not self.devices and not self.instances and set(self.ports) - set(self.feedthrough):
             raise CellError(f"{self.name}: neither devices nor instances")
         used = {net for one in self.devices for net in (one.drain, one.gate, one.source, one.bulk)}
         for instance in self.instances:
