@@ -223,6 +223,8 @@ The delay from SAE at half VDD to Q at half VDD, with the output latch loaded an
 
 The same deck on the netlist without wiring gives 215 ps at tt and 357 ps at ss_hot for 50 mV, so the wiring adds about a quarter. The read timing study budgeted 90 ps for the sense amplifier, so its clock to data-out estimate with CONV selected rises from 1.06 ns to about 1.24 ns at tt, still under the 1.5 ns limit. The capacitor that buys the offset costs this time.
 
+A DC sweep of A on the extracted level_sense at tt (plain ngspice, outside the sign-off) puts Y at half VDD for A at 0.749 V, the same as the schematic and the study's netlist (``benches/study/timer_parts.sp``), since the wiring adds capacitance only.
+
 The charge that the sense amplifier draws from BL while SAE is low and BL moves from 1.0 to 1.2 V gives an input capacitance of 4.79 fF at tt (4.74 fF at ss and 4.83 fF at ff), against 2.79 fF for the study's netlist input pair alone. The difference is the 2.2 fF of BL wiring inside the cell, of which 1.0 fF couples to XA. On the 16-row bitline of the study this adds about 2 fF.
 
 7. Second methods

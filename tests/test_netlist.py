@@ -80,3 +80,26 @@ def test_unconnected_instance_port_is_refused():
 def test_empty_description_fails():
     with pytest.raises(CellError):
         netlist.write(Cell("empty"))
+
+
+def test_wiring_only_cell_needs_every_port_to_pass_through():
+    ring = Cell("ring", ["VSS"], width=1000, height=1000, feedthrough=("VSS",))
+    ring.pin("VSS", "Metal1", 0, 0, 1000, 300)
+    assert netlist.write(ring).splitlines()[2:] == [".subckt ring VSS", ".ends ring"]
+    wire = Cell("wire", ["A", "VSS"], width=1000, height=1000, feedthrough=("VSS",))
+    for port in wire.ports:
+        wire.pin(port, "Metal1", 0, 0, 1000, 300)
+    with pytest.raises(CellError, match="neither devices nor instances"):
+        netlist.write(wire)
+
+
+def test_transposed_cell_exchanges_x_and_y():
+    cell = inverter()
+    cell.rect("Metal2", 100, 300, 200, 900)
+    flipped = cell.transposed("flipped")
+    assert (flipped.width, flipped.height) == (cell.height, cell.width)
+    assert (300, 100, 900, 200) in flipped.shapes["Metal2"]
+    assert [pin.rect for pin in flipped.pins] == [(0, 0, 200, 200)] * 4
+    assert flipped.devices == cell.devices
+    with pytest.raises(CellError, match="flat"):
+        pair().transposed()

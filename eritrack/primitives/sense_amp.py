@@ -70,7 +70,6 @@ class Drawing:
 
     def __init__(self, name, width):
         self.cell = Cell(name, ["BL", "BLB", "SAE", "Q", "QB", "VDD", "VSS"], height=width)
-        self.tracks = {}
 
     # ------------------------------------------------------------------------
     # Wiring
@@ -79,7 +78,6 @@ class Drawing:
         """A Metal2 track; the ends reach 50 nm past the end vias (M2.c1)."""
         y = LEVEL[level]
         self.cell.rect("Metal2", max(0, x0 - 50), y - 100, x1 + 50, y + 100)
-        self.tracks.setdefault(level, []).append((x0, x1, net))
 
     def via(self, x, y):
         half = tech.V1_A // 2
@@ -135,27 +133,9 @@ class Drawing:
         end = x + 2 * reach_end + sum(lengths) + (len(names) - 1) * reach_mid
         return columns, spans, (y, y + width), end
 
-    def pad(self, span, channel, side, net=None, bar_to=None):
-        """Gate poly out to a contact pad below or above the channel.
-
-        bar_to joins further gates to the same pad.  Returns the pad centre."""
-        x0, x1 = span
-        if bar_to:
-            x1 = bar_to[1]
-        cx = tech.snap((span[0] + span[1]) / 2)
-        if side == "down":
-            cy = LEVEL["L4"]
-            self.cell.rect("GatPoly", x0, cy - PAD, x1, channel[0] - tech.GAT_D)
-            for one in [span] + ([bar_to] if bar_to else []):
-                self.cell.rect("GatPoly", one[0], channel[0] - tech.GAT_D - 5, one[1], channel[0])
-        else:
-            cy = LEVEL["U4"]
-            self.cell.rect("GatPoly", x0, channel[1] + tech.GAT_D, x1, cy + PAD)
-            for one in [span] + ([bar_to] if bar_to else []):
-                self.cell.rect("GatPoly", one[0], channel[1], one[1], channel[1] + tech.GAT_D + 5)
-        poly_contact(self.cell, cx, cy)
-        self.cell.rect("Metal1", cx - 80, cy - 130, cx + 80, cy + 130)
-        return cx, cy
+    def pad(self, span, channel, side):
+        """Gate poly out to a contact pad below or above the channel; returns its centre."""
+        return _bar(self, [span], channel, side)
 
     def gate_to(self, pad, level):
         cx, cy = pad
