@@ -79,3 +79,10 @@ def test_conv_column_has_two_replica_cells():
 def test_catalogue_builds():
     for name, make in CELLS.items():
         assert make().name == name
+
+
+@pytest.mark.parametrize("sizes", [MINIMUM, LONG])
+def test_precharge_implant_reaches_both_edges(sizes):
+    cell = precharge("p", sizes)
+    spans = [box for box in cell.shapes["pSD"] if box[0] == 0 and box[2] == cell.width]
+    assert len(spans) == 2

@@ -92,4 +92,8 @@ def precharge(name="precharge", sizes=MINIMUM, w_precharge=W_PRECHARGE, w_equali
     via_x = tech.snap((bl + 410 + c - STRAP - 100 - 310) / 2)
     via_stack(cell, via_x, GATE_Y, "Metal3", m1=(215, 105))
     cell.pin("PRE_B", "Metal3", 0, GATE_Y - 100, w, GATE_Y + 100)
+
+    # one implant across the cell, so that columns side by side merge theirs (pSD.b)
+    device_implant = [box for box in cell.shapes["pSD"] if box[1] >= NWELL_Y]
+    cell.rect("pSD", 0, min(box[1] for box in device_implant), w, max(box[3] for box in device_implant))
     return cell.validate()
