@@ -271,3 +271,5 @@ The shrunk device moves the offset far past every limit but does not widen its s
 ===================
 
 The sense amplifier, both level-sense cells and both guard rings pass drc and pex, and the sense amplifier and level-sense cells pass lvs in ``signoff run signoff/eritrack.toml``. The sign-off's lvs refuses a cell whose schematic holds no device, so the standalone rings stand as 'tool:' rows in the pending list. The test of the ring primitive holds each ring to one closed piece of Activ and of Metal1 with every contact inside, and the ring drawn in the sense amplifier passes lvs with it.
+
+Outside CI, a block of two sense amplifiers side by side under two ``column16_wr`` columns (``benches/layout/sa_under_column.py``) was run through the kit's DRC deck with ``signoff run --only drc``. Its supplies are not joined, since the periphery rails that join them are not drawn yet, so only its DRC counts. It found the implants of neighbouring precharge cells 0.27 um apart (pSD.b), and the precharge now draws one implant across the cell, after which the block was clean.
