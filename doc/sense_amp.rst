@@ -107,7 +107,7 @@ The sizes of the cells, from the sign-off's area figures, are given in the follo
      - 3.500 x 3.000
      - 10.50
 
-The guard-ring generator draws a ring of one contact width (0.30 um of Activ and Metal1) at 0.21 um from a box of 0.3 to 100 um a side, with pSD over a P+ ring or an NWell under an N+ ring and its inside.
+The guard-ring generator draws a ring of one contact width (0.30 um of Activ and Metal1) at 0.21 um from a box of 0.3 to 100 um a side, with pSD over a P+ ring or an NWell under an N+ ring and its inside. Outside CI, rings around boxes of 0.3 x 0.3, 100 x 0.3, 0.3 x 100 and 2.005 x 0.775 um, each as P+ and N+, passed the kit's DRC deck (``signoff run --only drc`` on a configuration of those eight cells).
 
 5. Input offset
 ===============
