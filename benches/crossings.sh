@@ -34,22 +34,22 @@ for line in "${crossings[@]}"; do
     folder="$out/$bench-$corner-$temp-$vdd"
     signoff sim signoff/eritrack.toml "$bench" --corner "$corner" --at "temp=$temp" --at "vdd=$vdd" \
         --samples "$samples" --out "$folder" > "$folder.log" 2>&1
-    python3 - "$folder/spec/$bench" "$corner" "$temp" "$vdd" >> "$report" <<'PY'
-import glob, re, statistics, sys
-folder, corner, temp, vdd = sys.argv[1:]
-logs = sorted(glob.glob(f"{folder}/*/run.log"))
-if not logs:
-    sys.exit(f"no runs under {folder}")
-values = {}
-for log in logs:
-    for name, number in re.findall(r"^(\w+) = (\S+)$", open(log).read(), re.M):
-        values.setdefault(name, []).append(float(number))
-for name, found in sorted(values.items()):
-    if len(found) != len(logs):
-        sys.exit(f"{name}: {len(found)} of {len(logs)} runs printed it under {folder}")
-    sigma = statistics.stdev(found) if len(found) > 1 else 0.0
-    print(f"{corner:8s} {temp:>5s} C {vdd} V  {name:14s} n {len(found):3d}  mean {statistics.mean(found):9.3f}  "
-          f"sigma {sigma:8.3f}  min {min(found):9.3f}  max {max(found):9.3f}")
+    python3 - "$folder" "$bench" "$corner" "$temp" "$vdd" >> "$report" <<'PY'
+import sys
+sys.path.insert(0, ".")
+from eritrack.bench import figures
+from eritrack.study import runs, statistics
+folder, bench, corner, temp, vdd = sys.argv[1:]
+
+# the figures of the first run; a run that lacks one of them fails
+found, _ = runs(folder, bench, [])
+first = min(found)
+names = sorted(figures(open(f"{folder}/spec/{bench}/{first}/run.log").read()))
+table, _ = runs(folder, bench, names)
+for name in names:
+    sums = statistics([row[name] for row in table.values()])
+    print(f"{corner:8s} {temp:>5s} C {vdd} V  {name:14s} n {len(table):3d}  mean {sums['mean']:9.3f}  "
+          f"sigma {sums['sigma']:8.3f}  min {sums['least']:9.3f}  max {sums['greatest']:9.3f}")
 PY
 done
 cat "$report"

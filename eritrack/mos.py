@@ -98,6 +98,17 @@ def tap_contacts(cell, x0, x1, cy):
             for n in range(count)]
 
 
+def tap_column(cell, cx, y0, y1):
+    """A column of contacts along a vertical tap strip between y0 and y1, centred at x cx."""
+    pitch = tech.CNT_A + tech.CNT_B + 160
+    count = max(1, (y1 - y0 - 2 * tech.CNT_C - tech.CNT_A) // pitch + 1)
+    span = (count - 1) * pitch + tech.CNT_A
+    start = tech.snap((y0 + y1 - span) / 2)
+    half = tech.CNT_A // 2
+    return [cell.rect("Cont", cx - half, start + n * pitch, cx + half, start + n * pitch + tech.CNT_A)
+            for n in range(count)]
+
+
 def via_stack(cell, cx, cy, top, m1=(105, 215), m2=(100, 360)):
     """Via1 (and Via2 when top is Metal3) centred at (cx, cy) with their landing pads."""
     half = tech.V1_A // 2

@@ -9,24 +9,12 @@ an NWell (VDD) that fills the ring and its inside, for PMOS devices.
 
 from .. import tech
 from ..cell import Cell, CellError
-from ..mos import tap_contacts
+from ..mos import tap_column, tap_contacts
 
 RING = tech.CNT_A + 2 * tech.CNT_C          # ring Activ width, one contact
 SPACE = tech.PSD_D + tech.PSD_C1            # ring to a device Activ inside (pSD.d with pSD.c1)
 BOX_MIN = 300                               # smallest box side
 BOX_MAX = 100000                            # largest box side
-
-
-def _vertical_contacts(cell, x0, x1, y0, y1):
-    """A column of contacts between y0 and y1, centred on x0..x1."""
-    pitch = tech.CNT_A + tech.CNT_B + 160
-    count = max(1, (y1 - y0 - 2 * tech.CNT_C - tech.CNT_A) // pitch + 1)
-    span = (count - 1) * pitch + tech.CNT_A
-    start = tech.snap((y0 + y1 - span) / 2)
-    cx = (x0 + x1) // 2
-    half = tech.CNT_A // 2
-    for n in range(count):
-        cell.rect("Cont", cx - half, start + n * pitch, cx + half, start + n * pitch + tech.CNT_A)
 
 
 def draw_ring(cell, outer, kind="p", implant_to_edge=()):
@@ -47,7 +35,7 @@ def draw_ring(cell, outer, kind="p", implant_to_edge=()):
         if side in ("bottom", "top"):
             tap_contacts(cell, box[0], box[2], (box[1] + box[3]) // 2)
         else:
-            _vertical_contacts(cell, box[0], box[2], box[1] + tech.CNT_B - tech.CNT_C, box[3] - tech.CNT_B + tech.CNT_C)
+            tap_column(cell, (box[0] + box[2]) // 2, box[1] + tech.CNT_B - tech.CNT_C, box[3] - tech.CNT_B + tech.CNT_C)
 
     # implant or well
     if kind == "p":

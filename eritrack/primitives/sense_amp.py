@@ -26,7 +26,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..cell import Cell, CellError
-from ..mos import DOGBONE, Side, poly_contact, transistor
+from ..mos import DOGBONE, Side, poly_contact, tap_column, transistor
 from .bitcell import WEAK_READ, frame
 from .guard_ring import RING, draw_ring
 
@@ -172,7 +172,7 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     c.rect("Metal1", 0, 0, 400, width)
     c.rect("Activ", 105, 300, 405, width - 300)
     c.rect("pSD", 0, 0, 435, width)
-    _column_taps(c, 105, 405, 300, width - 300)
+    tap_column(c, 255, 300, width - 300)
 
     x = 405 + GAP
     cols, spans, ch, x_end = d.island(x, ["OUT_NA", "OUT_NB"], "nmos", [s.l_out, s.l_out],
@@ -194,7 +194,7 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     rail = (well_start + tech.NW_E, well_start + tech.NW_E + RING)
     c.rect("Activ", rail[0], 300, rail[1], width - 300)
     c.rect("Metal1", rail[0], 0, rail[1], width)
-    _column_taps(c, rail[0], rail[1], 300, width - 300)
+    tap_column(c, (rail[0] + rail[1]) // 2, 300, width - 300)
     c.pin("VDD", "Metal1", rail[0], 0, rail[1], width, draw=False)
 
     x = rail[1] + tech.PSD_D1 + tech.PSD_C
@@ -364,17 +364,6 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
              f"A B B A with dummies in a P+ guard ring, "
              f"pitch of a {width / 1000:g} um column")
     return c.transposed().validate()
-
-
-def _column_taps(cell, x0, x1, y0, y1):
-    """Contacts up a vertical tap strip."""
-    pitch = tech.CNT_A + tech.CNT_B + 160
-    cx = (x0 + x1) // 2
-    half = tech.CNT_A // 2
-    y = y0 + tech.CNT_C
-    while y + tech.CNT_A + tech.CNT_C <= y1:
-        cell.rect("Cont", cx - half, y, cx + half, y + tech.CNT_A)
-        y += pitch
 
 
 def _bar(d, spans, channel, side, pad_at=None):
