@@ -7,11 +7,11 @@ Eritrack sense amplifier and level-sense datasheet
 
 The sense amplifier is a StrongARM latch. An NMOS input pair on BL and BLB pulls the internal nodes XA and XB down from a tail switched by SAE, a cross-coupled latch of NMOS and PMOS devices regenerates the outputs OA and OB, and four PMOS reset devices hold OA, OB, XA and XB at VDD while SAE is low. Two inverters buffer OA and OB into Q and QB, which are the input stage of the output latch. Both outputs are low in reset, and Q rises when BL is the higher bitline.
 
-Each input device is two fingers of 1.0/0.5 um, so each bitline sees 1 um2 of gate, the area that the read timing study assumed for the bitline load. The fingers lie in one line up the column in the order dummy, A, B, B, A, dummy (A on BL, B on BLB), on three Activ islands: [dummy, A], [B, B] and [A, dummy]. Each drain then has two end diffusions of the same size. The dummy fingers have their gate and outer diffusion on VSS and their inner diffusion on the tail node, which loads both sides alike. A first layout on one continuous Activ strip put both dummies and twice the drain diffusion on the A drain, which gave a systematic offset of 118 mV in the netlist, so the strip is split.
+Each input device is two fingers of 1.0/0.5 um, so each bitline sees 1 um2 of gate, the area that the read timing study assumed for the bitline load. The fingers lie in one line up the column in the order dummy, A, B, B, A, dummy (A on BL, B on BLB), on three Activ islands: [dummy, A], [B, B] and [A, dummy]. Each drain then has two end diffusions of the same size. The dummy fingers have their gate and outer diffusion on VSS and their inner diffusion on the tail node, which loads both sides alike. A first layout on one continuous Activ strip put both dummies and twice the drain diffusion on the A drain, which gave a systematic offset of 118 mV in a plain ngspice run of the netlist during the design, so the strip is split.
 
-Each internal node XA and XB carries an NMOS gate capacitor of 1.0/1.6 um (about 20 fF). It lengthens the first phase, in which the input pair discharges XA and XB, so that the input difference is integrated before the latch pair turns on. With the bitlines at VDD the input pair runs at a gate overdrive near 0.8 V and has little gain, and without the capacitors the mismatch of the latch pair reached the input two to three times larger. A P+ guard ring encloses the input pair and its dummies.
+Each internal node XA and XB carries an NMOS gate capacitor of 1.0/1.6 um (about 20 fF). It lengthens the first phase, in which the input pair discharges XA and XB, so that the input difference is integrated before the latch pair turns on. With the bitlines at VDD the input pair runs at a gate overdrive near 0.8 V and has little gain, and without the capacitors the mismatch of the latch pair reached the input two to three times larger (plain ngspice runs of the netlist during the design, 24 to 40 samples, about 37 mV of sigma). A P+ guard ring encloses the input pair and its dummies.
 
-The cell is drawn for the 4.59 um column of the weak-read cell. BL and BLB arrive on Metal2 at the top edge, whose VSS rail, tap and implant mirror the bottom edge of a column. Q and QB leave on Metal2 at the bottom edge, the supply rails run across the cell on Metal1, and SAE runs across it on Metal3, so that adjacent amplifiers join by abutment. Every device has its channel width across the column, and the nets run on Metal2 tracks up the column. Each track of the A side has a twin of the same length on the B side, which keeps the extracted wiring of XA and XB at 9.35 and 9.42 fF and that of OA and OB at 6.45 and 6.33 fF.
+The cell is drawn for the 4.59 um column of the weak-read cell. BL and BLB arrive on Metal2 at the top edge, whose VSS rail, tap and implant mirror the bottom edge of a column. Q and QB leave on Metal2 at the bottom edge, the supply rails run across the cell on Metal1, and SAE runs across it on Metal3, so that adjacent amplifiers join by abutment. Every device has its channel width across the column, and the nets run on Metal2 tracks up the column. Each track of the A side has a twin of the same length on the B side, which keeps the extracted wiring of XA and XB at 9.35 and 9.42 fF and that of OA and OB at 6.45 and 6.33 fF (the extracted netlist of ``signoff run signoff/eritrack.toml``).
 
 The level-sense inverter turns a replica bitline into a logic edge. Its PMOS pull-up of 4/0.13 um (two fingers) and two series NMOS of 0.15/0.13 um set the trip near 0.75 V at tt, as the read timing study picked. The variant ``level_sense_reset`` adds a 1/0.13 um NMOS from the output to VSS, gated by PRE, which holds the output of the lower DCCRBD half low between reads (design review, section 3, case C1). Both variants are 4.59 um wide and abut the bottom of a replica column, with the input A on Metal2 under the replica bitline.
 
@@ -309,7 +309,7 @@ The same deck on the netlist without wiring gives 215 ps at tt and 357 ps at ss_
 
 A DC sweep of A on the extracted level_sense at tt (plain ngspice, outside the sign-off) puts Y at half VDD for A at 0.749 V, the same as the schematic and the study's netlist (``benches/study/timer_parts.sp``), since the wiring adds capacitance only.
 
-The charge that the sense amplifier draws from BL while SAE is low and BL moves from 1.0 to 1.2 V gives an input capacitance of 4.79 fF at tt (4.74 fF at ss and 4.83 fF at ff), against 2.79 fF for the study's netlist input pair alone. The difference is the 2.2 fF of BL wiring inside the cell, of which 1.0 fF couples to XA. On the 16-row bitline of the study this adds about 2 fF.
+In plain ngspice on the same extracted netlist, the charge that the sense amplifier draws from BL while SAE is low and BL moves from 1.0 to 1.2 V gives an input capacitance of 4.79 fF at tt (4.74 fF at ss and 4.83 fF at ff), against 2.79 fF for the study's netlist input pair alone. The difference is the 2.2 fF of BL wiring inside the cell, of which 1.0 fF couples to XA. On the 16-row bitline of the study this adds about 2 fF.
 
 7. Second methods
 =================
