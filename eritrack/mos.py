@@ -87,26 +87,24 @@ def poly_contact(cell, cx, cy):
     return cell.rect("Cont", cx - tech.CNT_A // 2, cy - tech.CNT_A // 2, cx + tech.CNT_A // 2, cy + tech.CNT_A // 2)
 
 
+def _tap_starts(low, high):
+    """Lower edges of the contacts spread along a tap strip from low to high."""
+    pitch = tech.CNT_A + tech.CNT_B + 160
+    count = max(1, (high - low - 2 * tech.CNT_C - tech.CNT_A) // pitch + 1)
+    start = tech.snap((low + high - (count - 1) * pitch - tech.CNT_A) / 2)
+    return [start + n * pitch for n in range(count)]
+
+
 def tap_contacts(cell, x0, x1, cy):
     """A row of contacts along a tap strip between x0 and x1, centred at height cy."""
-    pitch = tech.CNT_A + tech.CNT_B + 160
-    count = max(1, (x1 - x0 - 2 * tech.CNT_C - tech.CNT_A) // pitch + 1)
-    span = (count - 1) * pitch + tech.CNT_A
-    start = tech.snap((x0 + x1 - span) / 2)
     half = tech.CNT_A // 2
-    return [cell.rect("Cont", start + n * pitch, cy - half, start + n * pitch + tech.CNT_A, cy + half)
-            for n in range(count)]
+    return [cell.rect("Cont", x, cy - half, x + tech.CNT_A, cy + half) for x in _tap_starts(x0, x1)]
 
 
 def tap_column(cell, cx, y0, y1):
     """A column of contacts along a vertical tap strip between y0 and y1, centred at x cx."""
-    pitch = tech.CNT_A + tech.CNT_B + 160
-    count = max(1, (y1 - y0 - 2 * tech.CNT_C - tech.CNT_A) // pitch + 1)
-    span = (count - 1) * pitch + tech.CNT_A
-    start = tech.snap((y0 + y1 - span) / 2)
     half = tech.CNT_A // 2
-    return [cell.rect("Cont", cx - half, start + n * pitch, cx + half, start + n * pitch + tech.CNT_A)
-            for n in range(count)]
+    return [cell.rect("Cont", cx - half, y, cx + half, y + tech.CNT_A) for y in _tap_starts(y0, y1)]
 
 
 def via_stack(cell, cx, cy, top, m1=(105, 215), m2=(100, 360)):
