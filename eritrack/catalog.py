@@ -6,6 +6,8 @@ from .blocks.column import column, replica_column
 from .primitives.bitcell import LONG, MINIMUM, WEAK_READ, Sizes, bitcell, dummy_cell, replica_cell
 from .primitives.guard_ring import guard_ring
 from .primitives.level_sense import level_sense
+from .primitives.logic import inv, latch, nand2, nand3, nor2
+from .primitives.tmc import tmc, tmc_unit
 from .primitives.precharge import precharge
 from .primitives.sense_amp import sense_amp
 
@@ -44,4 +46,18 @@ CELLS = {
     "guard_ring_n":         lambda: guard_ring("guard_ring_n", 2000, 1500, "n"),
     "level_sense":          lambda: level_sense("level_sense", WEAK_READ),
     "level_sense_reset":    lambda: level_sense("level_sense_reset", WEAK_READ, reset=True),
+    "inv_x1":               lambda: inv("inv_x1", 300, 600),
+    "inv_x2":               lambda: inv("inv_x2", 300, 600, fingers=2),
+    "inv_x4":               lambda: inv("inv_x4", 300, 600, fingers=4),
+    "inv_x8":               lambda: inv("inv_x8", 300, 600, fingers=8),
+    "nand2_x1":             lambda: nand2("nand2_x1", (600, 600), (600, 600)),
+    "nand2_x2":             lambda: nand2("nand2_x2", (1200, 1200), (1200, 1200)),
+    "nand3_x1":             lambda: nand3("nand3_x1", 900, 600),
+    "nor2_x1":              lambda: nor2("nor2_x1", 300, 1200),
+    "inv_tmc":              lambda: inv("inv_tmc", 500, 1000),
+    "nand2_tmc":            lambda: nand2("nand2_tmc", (1300, 1300), (1300, 800)),
+    "nand2_sense":          lambda: nand2("nand2_sense", (1000, 300), (1500, 300)),
+    "latch_x1":             lambda: latch("latch_x1"),
+    "tmc_unit":             lambda: tmc_unit("tmc_unit"),
+    "tmc":                  lambda: tmc("tmc", units=12, trim=0),
 }

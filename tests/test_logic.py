@@ -1,0 +1,102 @@
+# ============================================================================
+# test_logic.py    gates on one row and the latch
+# ============================================================================
+
+import os
+
+import pytest
+
+from eritrack import netlist
+from eritrack.bench import run
+from eritrack.cell import CellError
+from eritrack.primitives.logic import HEIGHT, SLOT, Input, gate, inv, latch, nand2, nand3, nor2
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def devices_of(cell):
+    return {device.name: device for device in cell.devices}
+
+
+def terminals(device):
+    return device.gate, {device.drain, device.source}
+
+
+# ----------------------------------------------------------------------------
+# Gates
+# ----------------------------------------------------------------------------
+
+def test_inverter_fingers_share_one_input():
+    cell = inv("inv_x4", 300, 600, fingers=4)
+    devices = devices_of(cell)
+    assert len(devices) == 8 and cell.ports == ["A", "Y", "VDD", "VSS"]
+    for n in range(4):
+        assert terminals(devices[f"N{n}"]) == ("A", {"Y", "VSS"})
+        assert terminals(devices[f"P{n}"]) == ("A", {"Y", "VDD"})
+    assert cell.width == SLOT * 10 and cell.height == HEIGHT
+
+
+def test_nand2_puts_a_next_to_the_output():
+    devices = devices_of(nand2("nand2_tmc", (1300, 1300), (1300, 800)))
+    assert terminals(devices["N1"]) == ("A", {"Y", "S1"})
+    assert terminals(devices["N0"]) == ("B", {"S1", "VSS"})
+    assert terminals(devices["P0"]) == ("B", {"Y", "VDD"}) and devices["P0"].w == 800
+    assert terminals(devices["P1"]) == ("A", {"Y", "VDD"}) and devices["P1"].w == 1300
+
+
+def test_nand3_stack_and_nor2_stack():
+    three = devices_of(nand3("nand3_x1", 900, 600))
+    assert terminals(three["N2"]) == ("A", {"Y", "S2"})
+    assert terminals(three["N1"]) == ("B", {"S1", "S2"})
+    assert terminals(three["N0"]) == ("C", {"S1", "VSS"})
+    two = devices_of(nor2("nor2_x1", 300, 1200))
+    assert terminals(two["P1"]) == ("A", {"Y", "S1"})
+    assert terminals(two["P0"]) == ("B", {"S1", "VDD"})
+    assert sorted(two[n].gate for n in ("N0", "N1")) == ["A", "B"]
+    assert all(terminals(two[n])[1] == {"Y", "VSS"} for n in ("N0", "N1"))
+
+
+@pytest.mark.parametrize("wn, wp", [(145, 600), (1505, 600), (300, 295), (300, 1305)])
+def test_widths_just_past_the_row_are_refused(wn, wp):
+    with pytest.raises(CellError, match="outside the row"):
+        inv("x", wn, wp)
+
+
+@pytest.mark.parametrize("wn, wp", [(150, 600), (1500, 600), (300, 300), (300, 1300)])
+def test_widths_at_the_row_ends_are_drawn(wn, wp):
+    assert inv("x", wn, wp).devices
+
+
+def test_wrong_column_count_and_second_jog_are_refused():
+    with pytest.raises(CellError, match="columns"):
+        gate("x", [Input("A", 300, 600)], [("VSS", "VDD")])
+    with pytest.raises(CellError, match="second jog"):
+        gate("x", [Input("A", 300, 600), Input("B", 300, 600)], [("Z", "VDD"), ("Y", "Y"), ("Z", "VDD")])
+
+
+def test_no_multiplier_in_any_gate():
+    for cell in (inv("a", 300, 600, 2), nand2("b", (600, 600), (600, 600)), nand3("c", 900, 600),
+                 nor2("d", 300, 1200), latch()):
+        assert "m=" not in netlist.write(cell)
+
+
+# ----------------------------------------------------------------------------
+# Latch
+# ----------------------------------------------------------------------------
+
+def test_latch_holds_four_nand2_and_two_inverters():
+    cell = latch()
+    names = sorted(instance.cell.name for instance in cell.instances)
+    assert names == ["inv_x1", "inv_x1", "nand2_x1", "nand2_x1", "nand2_x1", "nand2_x1"]
+    assert cell.ports == ["D", "CLK", "Q", "QB", "VDD", "VSS"]
+
+
+def test_latch_is_transparent_while_clock_is_low():
+    folder = os.path.join(ROOT, "build", "spice")
+    os.makedirs(folder, exist_ok=True)
+    netlist.write(latch(), os.path.join(folder, "latch_x1.spice"))
+    found = run(os.path.join(CASES, "latch_function.sp"), "latch_x1", ROOT,
+                ["q_follow_high", "q_follow_low", "q_held_low", "q_held_high"])
+    assert found["q_follow_high"] > 1.1 and found["q_follow_low"] < 0.1
+    assert found["q_held_low"] < 0.1 and found["q_held_high"] > 1.1
