@@ -5,7 +5,7 @@ timing multiplier alone: capture count, output delay and unit delay
 
 .param vdd   = 1.2
 .param start = 300p
-.param t     = 300p
+.param t     = 340p
 .param edge  = 40p
 
 * ============================================================================

@@ -59,13 +59,14 @@ def test_forward_and_backward_wiring():
     cell = tmc("t", units=4, trim=1)
     named = {instance.name: instance.nets for instance in units_of(cell)}
     assert "B1" not in named and sorted(named) == sorted(["F1", "F2", "F3", "F4"] + [f"B{j}" for j in range(2, 9)])
-    assert named["F1"]["IN"] == "START" and named["F3"]["IN"] == "F2"
+    assert named["F1"]["IN"] == "S0" and named["F3"]["IN"] == "F2"
     assert all(named[f"F{k}"]["MID"] == f"A{k}" and named[f"F{k}"]["HOLD"] == named[f"F{k}"]["GATED"] == f"N{k}"
                for k in range(1, 5))
     assert named["B8"]["IN"] == "VDD" and named["B7"]["IN"] == "U7" and named["B2"]["GATED"] == "U1"
     assert [named[f"B{j}"]["HOLD"] for j in range(2, 9)] == ["N1", "N2", "N2", "N3", "N3", "N4", "N4"]
-    output = [instance for instance in cell.instances if instance.name == "OUTPUT"][0]
-    assert output.nets["A"] == "U1" and output.nets["Y"] == "SAE"
+    gates = {instance.name: instance.nets for instance in cell.instances}
+    assert gates["OUTPUT"]["A"] == "U1" and gates["OUTPUT"]["Y"] == "SAE"
+    assert (gates["DELAY1"]["A"], gates["DELAY1"]["Y"], gates["DELAY2"]["Y"]) == ("START", "STARTB", "S0")
     assert "m=" not in netlist.write(cell)
 
 
@@ -108,11 +109,11 @@ def test_extracted_chain_against_the_hand_estimate(extracted):
 
 def test_extracted_output_follows_t_plus_2k_tau(extracted):
     print(f"count {extracted['capture_count']:.0f}, out {extracted['out_ps']:.0f} ps, tau {extracted['tau_ps']:.1f} ps")
-    assert 0 <= extracted["count_excess"] <= 2
+    assert -1 <= extracted["count_excess"] <= 1
     assert 1.5 <= extracted["out_excess"] <= 5
 
 
 def test_schematic_against_extracted():
     drawn = bench("--schematic")
     print(f"tau {drawn['tau_ps']:.1f} ps on the schematic")
-    assert drawn["capture_count"] >= 4 and 1.5 <= drawn["out_excess"] <= 5
+    assert drawn["capture_count"] >= 4 and -1 <= drawn["count_excess"] <= 1 and 1.5 <= drawn["out_excess"] <= 5

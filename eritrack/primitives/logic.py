@@ -230,6 +230,21 @@ class Row:
             self.line(x, y_pin, y)
             self.via("Via1", x, y)
 
+    def strap(self, net, y):
+        """A net joined on Metal2 alone: a line from each pin to a Metal2 strap at y.
+
+        The strap must lie clear of every other Metal2 line of the row, which
+        holds while the other nets keep to tracks on the far side of their pins.
+        """
+        pins = self.pins.pop(net)
+        for x, y_pin, layer, _ in pins:
+            if layer == "Metal1":
+                self.via("Via1", x, y_pin)
+            self.line(x, y_pin, y)
+        xs = [x for x, *_ in pins]
+        box = self.cell.rect("Metal2", min(xs) - 100, y - 100, max(xs) + 100, y + 100)
+        self.cell.pins.append(Pin(net, "Metal2", box))
+
     def wire(self, reserved=(), label=()):
         """Route every net of two or more pins; label the listed nets on their tracks."""
         boxes = []

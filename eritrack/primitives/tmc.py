@@ -10,10 +10,11 @@ through the sense NAND and keeps the inverter as a load.
 """
 
 from ..cell import CellError
-from .logic import TRACKS, Row, inv, nand2
+from .logic import JOG, TRACKS, Row, inv, nand2
 
 N_MAX = 32                      # forward units
-UNIT_TRACK = TRACKS[4]          # MID of every unit, just under the output jogs
+STRAP = 1500                    # MID of every unit, on Metal2 over the NMOS
+UPPER = [track for track in TRACKS if track > JOG]
 
 
 def chain_nand():
@@ -35,9 +36,7 @@ def tmc_unit(name="tmc_unit"):
     row.place("GATE", chain_nand(), {"A": "IN", "B": "HOLD", "Y": "MID", **supplies})
     row.place("SENSE", sense_nand(), {"A": "MID", "B": "SENSE", "Y": "GATED", **supplies})
     row.place("INV", unit_inverter(), {"A": "MID", "Y": "OUT", **supplies})
-    chosen = row.wire(reserved=[one for one in TRACKS if one != UNIT_TRACK], label=("MID",))
-    if chosen != {"MID": UNIT_TRACK}:
-        raise CellError(f"{name}: MID left its track")
+    row.strap("MID", STRAP)
     return row.finish()
 
 
@@ -62,6 +61,11 @@ def tmc(name="tmc", units=12, trim=0):
     supplies = {"VDD": "VDD", "VSS": "VSS"}
     row.place("OUTPUT", output, {"A": f"U{trim}", "Y": "SAE", **supplies})
 
+    # START reaches the first unit through two inverters, which set the
+    # capture window at half a unit: the count is T over tau, rounded.
+    row.place("DELAY1", output, {"A": "START", "Y": "STARTB", **supplies})
+    row.place("DELAY2", output, {"A": "STARTB", "Y": "S0", **supplies})
+
     def backward(j):
         if j > trim:
             row.place(f"B{j}", cell, {"IN": "VDD" if j == 2 * units else f"U{j}", "HOLD": f"N{(j + 1) // 2}",
@@ -70,9 +74,11 @@ def tmc(name="tmc", units=12, trim=0):
 
     for k in range(1, units + 1):
         backward(2 * k - 1)
-        row.place(f"F{k}", cell, {"IN": "START" if k == 1 else f"F{k - 1}", "HOLD": f"N{k}", "SENSE": "SAE_I",
+        row.place(f"F{k}", cell, {"IN": "S0" if k == 1 else f"F{k - 1}", "HOLD": f"N{k}", "SENSE": "SAE_I",
                                   "MID": f"A{k}", "GATED": f"N{k}", "OUT": f"F{k}", **supplies})
         backward(2 * k)
     row.tie("VDD", "VDD")
-    row.wire(reserved=(UNIT_TRACK,), label=("SAE_I",))
+    # Every net keeps to tracks over its pins, clear of the units' MID straps
+    # and away from the Metal2 of the NMOS half.
+    row.wire(reserved=[track for track in TRACKS if track not in UPPER], label=("SAE_I",))
     return row.finish()
