@@ -1,0 +1,284 @@
+==========================================
+Eritrack logic cells and TMC datasheet
+==========================================
+
+1. Design
+=========
+
+The logic cells are static CMOS gates on one row of 5.27 um. NMOS devices stand on the VSS rail at the bottom edge and PMOS devices hang from the VDD rail at the top edge, each gate on one poly line that serves both. Diffusion columns and gates alternate on a slot grid of 0.41 um, the pitch of a Metal2 track, so that every pin of a row can rise on a Metal2 line of its own. Each device is a single finger, and an inverter of higher drive repeats the finger. The gap between the NMOS and PMOS holds the input pads at one height and one Metal1 jog that joins the output columns at another. A stack node of a NAND or NOR takes no contact. The substrate and well ties run under both rails along the whole cell, and the NWell reaches 0.1 um past each side, so cells abut in any order.
+
+A composite cell (the latch, the TMC unit and the TMC) places gate cells side by side on the slot grid. Each pin rises on a Metal2 line to a Metal3 track of its net. A net takes the track nearest its pins whose neighbours are free over its span where one is left, which keeps the Metal2 lines short and the coupling between tracks low.
+
+The latch is the textbook NAND latch: two NAND2 gates set and reset a cross-coupled NAND2 pair from D and its inverse, enabled by the inverse of CLK. It is transparent while CLK is low and holds while CLK is high, as the address, WE and DIN latches of the macro need.
+
+The TMC unit is the delay unit of the digitized replica bitline delay technique, two NAND2 gates and one inverter at the read timing study's sizes. The chain NAND takes the timed edge on A and the hold on B and drives MID. The sense NAND takes MID on A and the capture edge on B and drives GATED. The inverter drives OUT. MID joins its three pins on a Metal2 strap over the NMOS, so the unit uses no Metal3 of its own.
+
+The TMC strings N forward units and 2N - d backward units in one row, in groups of a backward, a forward and a backward unit. A forward unit passes the start edge while SAE_I is low. When SAE_I rises, each forward unit not yet reached drops its GATED node N_k, which holds its chain NAND and freezes the front, so the capture count is the number of capture nodes A1 to AN that are low. Backward unit j is gated by N of forward unit ceil(j / 2), so every backward unit past the front injects a falling edge when SAE_I rises and the units of the reached part carry it to the output, two backward units a forward unit. The edge passes a backward unit through its sense NAND, and SAE_I falling clears all of them at once. An inverter turns the active-low end of the backward path into SAE. START reaches the first forward unit through two inverters whose delay puts the capture window at half a unit, so the count is T over the unit delay rounded to the nearest whole unit and the output error lies within plus or minus one unit. The start-depth trim d takes the first d backward units off the path and takes SAE from the node d units before the end, each unit of trim advancing SAE by one unit delay.
+
+2. Ports
+========
+
+The ports of the gates are given in the following table. Every input is a Metal1 pad in the gap and every output a Metal1 landing on the output jog, each with room for a Via1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Cell
+     - Inputs
+     - Output
+   * - inv_x1 to inv_x8, inv_tmc
+     - A
+     - Y = not A
+   * - nand2_x1, nand2_x2, nand2_tmc, nand2_sense
+     - A (upper NMOS, next to Y), B
+     - Y = not (A and B)
+   * - nand3_x1
+     - A (next to Y), B, C
+     - Y = not (A and B and C)
+   * - nor2_x1
+     - A (lower PMOS, next to Y), B
+     - Y = not (A or B)
+   * - latch_x1
+     - D, CLK (Metal3 and Metal2)
+     - Q and QB (Metal3), Q = D while CLK is low
+
+The ports of the TMC unit and the TMC are given in the following table. VDD and VSS are the Metal1 rails at the top and bottom edges of every cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Port
+     - Layer
+     - Function
+   * - IN, HOLD, SENSE
+     - Metal2
+     - unit: chain NAND A, chain NAND B, sense NAND B
+   * - MID, GATED, OUT
+     - Metal2
+     - unit: chain node, sense NAND output, inverter output
+   * - START
+     - Metal2
+     - TMC: start edge, rising
+   * - SAE_I
+     - Metal3
+     - TMC: capture edge, rising, on all 3N - d sense NANDs
+   * - SAE
+     - Metal2
+     - TMC: output, rising T + 2 k tau + c after START
+   * - A1 to AN
+     - Metal2
+     - TMC: capture nodes of the forward units, low once reached
+
+3. Sizes
+========
+
+The devices of the gates are given in the following table, W in um at a length of 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Cell
+     - NMOS
+     - PMOS
+   * - inv_x1, x2, x4, x8
+     - 0.3 a finger, 1, 2, 4 or 8 fingers
+     - 0.6 a finger
+   * - inv_tmc
+     - 0.5
+     - 1.0
+   * - nand2_x1
+     - A 0.6, B 0.6
+     - A 0.6, B 0.6
+   * - nand2_x2
+     - A 1.2, B 1.2
+     - A 1.2, B 1.2
+   * - nand2_tmc
+     - A 1.3, B 1.3
+     - A 1.3, B 0.8
+   * - nand2_sense
+     - A 1.0, B 1.5
+     - A 0.3, B 0.3
+   * - nand3_x1
+     - 0.9 each
+     - 0.6 each
+   * - nor2_x1
+     - 0.3 each
+     - 1.2 each
+
+The row takes NMOS from 0.15 to 1.5 um and PMOS from 0.3 to 1.3 um, and the generator refuses a width outside that range. The TMC sizes are those of the timing study with each device of two fingers drawn as one finger of the same total width. The cell sizes are given in the following table, from ``python3 -m eritrack build``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Devices
+   * - inv_x1, inv_tmc
+     - 1.64 x 5.27
+     - 8.64
+     - 2
+   * - inv_x2
+     - 2.46 x 5.27
+     - 12.96
+     - 4
+   * - inv_x4
+     - 4.10 x 5.27
+     - 21.61
+     - 8
+   * - inv_x8
+     - 7.38 x 5.27
+     - 38.89
+     - 16
+   * - nand2_x1, nand2_x2, nand2_tmc, nand2_sense, nor2_x1
+     - 2.46 x 5.27
+     - 12.96
+     - 4
+   * - nand3_x1
+     - 3.28 x 5.27
+     - 17.29
+     - 6
+   * - latch_x1
+     - 13.12 x 5.27
+     - 69.14
+     - 20
+   * - tmc_unit
+     - 6.56 x 5.27
+     - 34.57
+     - 10
+   * - tmc, N = 12, d = 0
+     - 237.80 x 5.27
+     - 1253.21
+     - 362
+
+The compiler builds the TMC for N from 1 to 32 forward units and a trim d from 0 to N, and it refuses an N or d that is not a whole number or lies outside its range with a message that names the range (``tests/test_tmc.py``).
+
+4. TMC bench
+============
+
+The bench ``benches/tmc.sp`` drives the extracted TMC with ideal 40 ps edges, START at 300 ps and SAE_I an interval T = 340 ps later. A second copy of the TMC, whose SAE_I stays low, lets the start edge run through all twelve forward units, and the unit delay tau is taken in place on its capture nodes A2 to A10. Two plain chains of eight extracted units, one forward and one backward, give the unit delay without the wiring between units. The bench prints the capture count, the output delay from START to SAE, the count less T / tau (count_excess) and the output less T + 2 k tau in units of tau (out_excess). The interval is four units at tt and lies mid-unit, since within a few ps of a unit edge the capture latch resolves slowly and the output comes later by up to two units.
+
+The project rows on this bench are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 16 40
+
+   * - Row
+     - Figure
+     - Limits
+     - Corners and reason
+   * - tmc_count
+     - count_excess (units)
+     - -1 to 1
+     - all seven. The half-unit offset rounds the count, so a swapped edge (count 0, about -4) or a lost capture falls outside.
+   * - tmc_output
+     - out_excess (units)
+     - 1.5 to 5
+     - tt. The capture, injection and output gates add about three units; a backward path of N units gives k units less.
+
+The figures of ``signoff sim signoff/eritrack.toml tmc --corner C`` on the extracted cells are given in the following table, with the timing study's netlist unit of ``benches/study/tmc.sp`` (section 6 of the read timing study).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau in place (ps)
+     - Chain forward (ps)
+     - Chain backward (ps)
+     - Study (ps)
+     - Count
+     - START to SAE (ps)
+     - count_excess
+     - out_excess
+   * - tt
+     - 85.2
+     - 72.7
+     - 74.7
+     - 62.2
+     - 4
+     - 1300.5
+     - 0.01
+     - 3.27
+   * - tt_cold
+     - 83.9
+     - 71.8
+     - 73.4
+     - 61.8
+     - 4
+     - 1285.8
+     - -0.05
+     - 3.28
+   * - tt_hot
+     - 87.6
+     - 74.7
+     - 76.8
+     - 63.5
+     - 4
+     - 1331.5
+     - 0.12
+     - 3.32
+   * - ss_hot
+     - 137.3
+     - 117.7
+     - 119.6
+     - 98.8
+     - 2
+     - 1544.9
+     - -0.48
+     - 4.78
+   * - ff_cold
+     - 55.7
+     - 47.6
+     - 49.0
+     - 41.4
+     - 6
+     - 1224.8
+     - -0.11
+     - 3.90
+   * - sf
+     - 83.0
+     - 71.4
+     - 72.6
+     - 61.2
+     - 4
+     - 1288.3
+     - -0.10
+     - 3.42
+   * - fs
+     - 87.3
+     - 73.9
+     - 76.8
+     - 63.2
+     - 4
+     - 1315.7
+     - 0.11
+     - 3.17
+
+A sweep of T from 150 to 400 ps in steps of 10 ps at tt (``signoff sim ... --at t=...``) moved the count from 2 to 5, and each step fell where x + 0.54 crosses a whole number (x = T / tau, to within 0.004 units over the three steps). The half-unit offset therefore sits within 0.04 units of its aim at tt. Before the two start inverters were added the same sweep put the window at 1.15 to 1.31 units. At ss_hot count_excess is -0.48, so the interval lies near a unit edge there, where the capture resolves slowly and out_excess reaches 4.78. The output row runs at tt only.
+
+5. Second methods
+=================
+
+The forward delay of a unit was estimated by logical effort from the FO1 inverter delay of 26 ps at tt (plan, timing budget table): the chain NAND (effort 4/3, parasitic 2) drives the 2.8 um of gate of the sense NAND and inverter from its 2.6 um input, and the inverter drives the 2.6 um of the next chain NAND from its 1.5 um input. That gives 80.2 ps against 72.7 ps for the extracted chain, and ``tests/test_tmc.py`` holds the ratio within 0.7 to 1.4. The same test runs the bench on the schematic, where tau in place is 68.2 ps and the chain 68.8 ps, and holds its count and output against the same limits.
+
+The latch was run on its schematic netlist in ``tests/cases/latch_function.sp``: Q followed D high and low with CLK low and held both values with CLK high while D changed.
+
+6. Faults
+=========
+
+The patch ``tests/faults/tmc_backward_trimmed.patch`` draws one backward unit a forward unit, N in all, so that the output follows START by T + k tau. On the bench at tt it gave out_excess -0.94 against the floor of 1.5 (``signoff sim`` of the patched copy), and the fault ``tmc_backward_trimmed_output`` holds that catch in CI. The specification aims the same fault at bl_diff, which needs the read bench, so that entry stays pending.
+
+7. What was not run
+===================
+
+- Delay, input capacitance and setup figures of the gates and the latch were not characterised. The latch was run only on its schematic netlist.
+- The TMC bench takes ideal edges. The slow SAE_I edge that a level-sense inverter gives when it drives 36 sense NANDs (96 fF of extracted wiring besides the gates) is left to the timer bench.
+- Mismatch was not run on the extracted TMC. The timing study gave a unit sigma of about 1.1 ps on the netlist.
+- The TMC with a trim other than 0 was built and its wiring tested, but not simulated.
+- The TMC is one row of 238 um. A layout with mirrored backward units, or the backward path on a second row, would shorten the links that cross a forward unit; it was not drawn.
+- Antenna and density rules were not run.
