@@ -30,12 +30,12 @@ The plan was read against concrete failing cases before design work started. The
      - One sample of 40 in the next TMC capture count adds about 20 ps to the sigma and breaks the sigma ratio.
      - high
      - The read bench prints the capture count, and a start-depth trim centres the typical capture at least 4 sigma(T) from a unit edge.
-     - Not built yet. The read bench's capture count and the timing study (steps 2 and 6).
+     - In part. The drawn TMC has the half-unit start offset (its count is T over the unit rounded, within 0.04 units at tt) and prints its capture count on the TMC bench, where the tmc_count row holds it at all seven corners. The read bench's count over 40 samples is not built yet (step 6).
    * - R4
      - With a replica cell equal to the data cell the differential at SAE is at least 130 mV, and the trimmed TMC still passed.
      - high
      - The replica strength ratio m is a compiler parameter. The replica cell widens its access to m times the data width at the data cell's length, in the data cell's footprint, for m from 1 to 3.
-     - The generator tests of m at 1 and 3 and the refusal of 0, 4 and non-integers. The bl_diff row and the tmc_backward_trimmed fault are not built yet (step 6).
+     - The generator tests of m at 1 and 3 and the refusal of 0, 4 and non-integers. The tmc_backward_trimmed patch is drawn and caught on the TMC bench's tmc_output row. The bl_diff row and the fault's aim at it are not built yet (step 6).
    * - R5
      - A full-macro read took 17 to 24 s, so each read fault took 80 to 110 minutes on one core.
      - high
@@ -45,7 +45,7 @@ The plan was read against concrete failing cases before design work started. The
      - Ten TMC units of 62 ps gave a clock to data-out of about 2.36 ns against 1.5 ns.
      - high
      - T is 4 to 5 units at tt, and the cell current and N follow from that cap.
-     - Not built yet. The clk_to_dout row and the timing study (steps 2 and 5).
+     - Not built yet. The clk_to_dout row and the timing study (steps 2 and 5). The drawn unit is 85 ps in place at tt against the study's 62 ps (read timing study, section 13), which lengthens the DCCRBD path.
    * - R7
      - One input device shrunk to minimum gave a smaller offset sigma, and a narrow bisection gave a void measure.
      - high
