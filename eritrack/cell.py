@@ -62,8 +62,11 @@ class Instance:
     y: int
     mirror: bool = False        # mirrored about x, then moved up by the cell height
     nets: dict = field(default_factory=dict)
+    flip: bool = False          # mirrored about y, then moved right by the cell width
 
     def transform(self, x, y):
+        if self.flip:
+            x = self.cell.width - x
         if self.mirror:
             return self.x + x, self.y + self.cell.height - y
         return self.x + x, self.y + y

@@ -7,6 +7,8 @@ Pin shapes and labels are written in the top cell only.  Subcells are
 written without labels, so that a flattened layout has each port name once.
 """
 
+import math
+
 import gdstk
 
 from . import tech
@@ -43,10 +45,12 @@ def library(cell):
         target = gdstk.Cell(one.name)
         _shapes(one, target)
         for instance in one.instances:
-            target.add(gdstk.Reference(made[instance.cell.name],
-                                       origin=(instance.x / 1000,
-                                               (instance.y + (instance.cell.height if instance.mirror else 0)) / 1000),
-                                       x_reflection=instance.mirror))
+            # a flip about y is a reflection about x turned half a turn
+            x = instance.x + (instance.cell.width if instance.flip else 0)
+            y = instance.y + (instance.cell.height if instance.mirror else 0)
+            target.add(gdstk.Reference(made[instance.cell.name], origin=(x / 1000, y / 1000),
+                                       rotation=math.pi if instance.flip else 0,
+                                       x_reflection=instance.mirror != instance.flip))
         made[one.name] = target
     _labels(cell, made[cell.name])
     lib = gdstk.Library(unit=UNIT, precision=PRECISION)

@@ -100,3 +100,28 @@ def test_latch_is_transparent_while_clock_is_low():
                 ["q_follow_high", "q_follow_low", "q_held_low", "q_held_high"])
     assert found["q_follow_high"] > 1.1 and found["q_follow_low"] < 0.1
     assert found["q_held_low"] < 0.1 and found["q_held_high"] > 1.1
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mirror, flip", [(False, False), (False, True), (True, False), (True, True)])
+def test_gds_puts_a_shape_where_the_instance_says(mirror, flip):
+    import klayout.db as kdb
+    from eritrack import gds
+    from eritrack.cell import Cell, Instance
+
+    sub = Cell("sub", ["A"], width=1000, height=2000)
+    sub.pin("A", "Metal1", 100, 200, 300, 600)
+    top = Cell("top", ["A"], width=5000, height=5000)
+    instance = top.add(Instance("I", sub, 1500, 700, mirror=mirror, nets={"A": "A"}, flip=flip))
+    top.pins.append(sub.pins[0].__class__("A", "Metal1", instance.place((100, 200, 300, 600))))
+    layout = kdb.Layout()
+    path = os.path.join(ROOT, "build", f"flip_{mirror}_{flip}.gds")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    gds.library(top).write_gds(path)
+    layout.read(path)
+    shapes = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(8, 0)))
+    box = shapes.bbox()
+    assert (box.left, box.bottom, box.right, box.top) == instance.place((100, 200, 300, 600))

@@ -193,8 +193,8 @@ class Row:
         self.pins = {}              # net -> [(x, y, layer, rect)]
         self.width = 0
 
-    def place(self, label, cell, nets):
-        instance = self.cell.add(Instance(label, cell, self.width, 0, nets=nets))
+    def place(self, label, cell, nets, flip=False):
+        instance = self.cell.add(Instance(label, cell, self.width, 0, nets=nets, flip=flip))
         for pin in cell.pins:
             if pin.net in ("VDD", "VSS"):
                 continue

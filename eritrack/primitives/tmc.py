@@ -64,13 +64,15 @@ def tmc(name="tmc", units=12, trim=0):
     # START reaches the first unit through two inverters, which set the
     # capture window at half a unit: the count is T over tau, rounded.
     row.place("DELAY1", output, {"A": "START", "Y": "STARTB", **supplies})
-    row.place("DELAY2", output, {"A": "STARTB", "Y": "S0", **supplies})
+    row.place("DELAY2", inv("inv_x1", 300, 600), {"A": "STARTB", "Y": "S0", **supplies})
 
+    # Backward units are flipped, so that their edge runs right to left from
+    # GATED to the next unit's IN as it runs through the row.
     def backward(j):
         if j > trim:
             row.place(f"B{j}", cell, {"IN": "VDD" if j == 2 * units else f"U{j}", "HOLD": f"N{(j + 1) // 2}",
                                       "SENSE": "SAE_I", "MID": f"B{j}", "GATED": f"U{j - 1}", "OUT": f"H{j}",
-                                      **supplies})
+                                      **supplies}, flip=True)
 
     for k in range(1, units + 1):
         backward(2 * k - 1)
