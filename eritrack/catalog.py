@@ -9,6 +9,7 @@ from .primitives.level_sense import level_sense
 from .primitives.logic import inv, latch, nand2, nand3, nor2
 from .primitives.tmc import tmc, tmc_unit
 from .primitives.precharge import precharge
+from .primitives.read_level import read_level
 from .primitives.sense_amp import sense_amp
 
 # end of the generator's range: the longest access of the study, widest replica
@@ -60,4 +61,5 @@ CELLS = {
     "latch_x1":             lambda: latch("latch_x1"),
     "tmc_unit":             lambda: tmc_unit("tmc_unit"),
     "tmc":                  lambda: tmc("tmc", units=12, trim=0),
+    "read_level":           lambda: read_level("read_level"),
 }
