@@ -231,6 +231,8 @@ The generator ``read_level`` of ``benches/study/read_level_parts.sp`` sets the l
 
 Over 40 samples at tt the level has a sigma of 7.4 mV (532 to 567 mV). A fixed 548 mV level gave tracking figures of 0.78 to 1.31 in the same tracking deck, so the generator holds the process and supply corners better and temperature worse. These runs were made with plain ngspice and the same substitutions that ``signoff sim`` makes, not through ``signoff``. The study's timer decks take the generator's settled level at each corner as a source, so the droop, the rise and the level's own mismatch are not in their figures.
 
+The drawn generator differs from these sizes (read-level generator datasheet, section 3). On the sign-off bench of the drawn cell, the study's sizes let RL drift 7.7 to 13.3 mV above its level during the read, because the boost moves the amplifier's offset, and the data word line read 602.0 mV at sf. Twelve widths were trimmed, the boost to 0.15 um and the decoupling from 80 to 560 um2 of gate among them, and every length was kept. The recovery column of the table above is the first time after the edge at which RL rises through 2 mV under its level, which at tt is the reservoir's dump and not the return after the droop. On the study's sizes that return took 633 ps at tt.
+
 4. Replica lines and the push
 =============================
 
