@@ -45,7 +45,7 @@ The plan was read against concrete failing cases before design work started. The
      - Ten TMC units of 62 ps gave a clock to data-out of about 2.36 ns against 1.5 ns.
      - high
      - T is 4 to 5 units at tt, and the cell current and N follow from that cap.
-     - Not built yet. The clk_to_dout row and the timing study (steps 2 and 5). The drawn unit is 85 ps in place at tt against the study's 62 ps (read timing study, section 13), which lengthens the DCCRBD path.
+     - Not built yet. The clk_to_dout row and the timing study (steps 2 and 5). The drawn unit is 84 ps in place at tt against the study's 62 ps (read timing study, section 13), which lengthens the DCCRBD path.
    * - R7
      - One input device shrunk to minimum gave a smaller offset sigma, and a narrow bisection gave a void measure.
      - high

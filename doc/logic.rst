@@ -13,7 +13,7 @@ The latch is the textbook NAND latch: two NAND2 gates set and reset a cross-coup
 
 The TMC unit is the delay unit of the digitized replica bitline delay technique, two NAND2 gates and one inverter at the read timing study's sizes. The chain NAND takes the timed edge on A and the hold on B and drives MID. The sense NAND takes MID on A and the capture edge on B and drives GATED. The inverter drives OUT. MID joins its three pins on a Metal2 strap over the NMOS, so the unit uses no Metal3 of its own.
 
-The TMC strings N forward units and 2N - d backward units in one row, in groups of a backward, a forward and a backward unit. A forward unit passes the start edge while SAE_I is low. When SAE_I rises, each forward unit not yet reached drops its GATED node N_k, which holds its chain NAND and freezes the front, so the capture count is the number of capture nodes A1 to AN that are low. Backward unit j is gated by N of forward unit ceil(j / 2), so every backward unit past the front injects a falling edge when SAE_I rises and the units of the reached part carry it to the output, two backward units a forward unit. The edge passes a backward unit through its sense NAND, and SAE_I falling clears all of them at once. An inverter turns the active-low end of the backward path into SAE. START reaches the first forward unit through two inverters whose delay puts the capture window at half a unit, so the count is T over the unit delay rounded to the nearest whole unit and the output error lies within plus or minus one unit. The start-depth trim d takes the first d backward units off the path and takes SAE from the node d units before the end, each unit of trim advancing SAE by one unit delay.
+The TMC strings N forward units and 2N - d backward units in one row, in groups of a backward, a forward and a backward unit. The backward units are flipped about their vertical axis, so that each backward link runs from GATED to the next unit's IN in the direction that the edge travels. A forward unit passes the start edge while SAE_I is low. When SAE_I rises, each forward unit not yet reached drops its GATED node N_k, which holds its chain NAND and freezes the front, so the capture count is the number of capture nodes A1 to AN that are low. Backward unit j is gated by N of forward unit ceil(j / 2), so every backward unit past the front injects a falling edge when SAE_I rises and the units of the reached part carry it to the output, two backward units a forward unit. The edge passes a backward unit through its sense NAND, and SAE_I falling clears all of them at once. An inverter turns the active-low end of the backward path into SAE. START reaches the first forward unit through two inverters whose delay puts the capture window at half a unit, so the count is T over the unit delay rounded to the nearest whole unit and the output error lies within plus or minus one unit. The start-depth trim d takes the first d backward units off the path and takes SAE from the node d units before the end, each unit of trim advancing SAE by one unit delay.
 
 2. Ports
 ========
@@ -196,70 +196,70 @@ The figures of ``signoff sim signoff/eritrack.toml tmc --corner C`` on the extra
      - count_excess
      - out_excess
    * - tt
-     - 85.2
+     - 84.4
      - 72.7
      - 74.7
      - 62.2
      - 4
-     - 1300.5
-     - 0.01
-     - 3.27
+     - 1243.8
+     - -0.03
+     - 2.71
    * - tt_cold
-     - 83.9
+     - 83.0
      - 71.8
      - 73.4
      - 61.8
      - 4
-     - 1285.8
-     - -0.05
-     - 3.28
+     - 1229.4
+     - -0.10
+     - 2.71
    * - tt_hot
-     - 87.6
+     - 86.8
      - 74.7
      - 76.8
      - 63.5
      - 4
-     - 1331.5
-     - 0.12
-     - 3.32
+     - 1272.1
+     - 0.08
+     - 2.74
    * - ss_hot
-     - 137.3
+     - 135.8
      - 117.7
      - 119.6
      - 98.8
      - 2
-     - 1544.9
-     - -0.48
-     - 4.78
+     - 1449.8
+     - -0.50
+     - 4.17
    * - ff_cold
-     - 55.7
+     - 55.2
      - 47.6
      - 49.0
      - 41.4
      - 6
-     - 1224.8
-     - -0.11
-     - 3.90
+     - 1162.6
+     - -0.16
+     - 2.91
    * - sf
-     - 83.0
+     - 82.2
      - 71.4
      - 72.6
      - 61.2
      - 4
-     - 1288.3
-     - -0.10
-     - 3.42
+     - 1230.7
+     - -0.14
+     - 2.84
    * - fs
-     - 87.3
+     - 86.4
      - 73.9
      - 76.8
      - 63.2
      - 4
-     - 1315.7
-     - 0.11
-     - 3.17
+     - 1260.1
+     - 0.07
+     - 2.64
 
-A sweep of T from 150 to 400 ps in steps of 10 ps at tt (``signoff sim ... --at t=...``) moved the count from 2 to 5, and each step fell where x + 0.54 crosses a whole number (x = T / tau, to within 0.004 units over the three steps). The half-unit offset therefore sits within 0.04 units of its aim at tt. Before the two start inverters were added the same sweep put the window at 1.15 to 1.31 units. At ss_hot count_excess is -0.48, so the interval lies near a unit edge there, where the capture resolves slowly and out_excess reaches 4.78. The output row runs at tt only.
+A sweep of T from 150 to 420 ps in steps of 10 ps at tt (``signoff sim ... --at t=...``) moved the count from 2 to 5, and each of its three steps fell where x + t0 crosses a whole number, x being T / tau, with t0 between 0.489 and 0.496 units from the three steps together. The half-unit offset therefore sits within 0.01 units of its aim at tt. The first inverter is the unit's inverter (0.5/1.0 um) and the second a 0.3/0.6 um inverter, and a pair of the unit's inverters gave 0.63 to 0.68 units in the same sweep. At ss_hot count_excess is -0.50, so the interval lies at a unit edge there, where the capture resolves slowly and out_excess reaches 4.17. The output row runs at tt only.
 
 5. Second methods
 =================
@@ -271,14 +271,14 @@ The latch was run on its schematic netlist in ``tests/cases/latch_function.sp``:
 6. Faults
 =========
 
-The patch ``tests/faults/tmc_backward_trimmed.patch`` draws one backward unit a forward unit, N in all, so that the output follows START by T + k tau. On the bench at tt it gave out_excess -0.94 against the floor of 1.5 (``signoff sim`` of the patched copy), and the fault ``tmc_backward_trimmed_output`` holds that catch in CI. The specification aims the same fault at bl_diff, which needs the read bench, so that entry stays pending.
+The patch ``tests/faults/tmc_backward_trimmed.patch`` draws one backward unit a forward unit, N in all, so that the output follows START by T + k tau. On the bench at tt it gave out_excess -1.60 against the floor of 1.5 (``signoff sim`` of the patched copy), and the fault ``tmc_backward_trimmed_output`` holds that catch in CI. The specification aims the same fault at bl_diff, which needs the read bench, so that entry stays pending.
 
 7. What was not run
 ===================
 
 - Delay, input capacitance and setup figures of the gates and the latch were not characterised. The latch was run only on its schematic netlist.
-- The TMC bench takes ideal edges. The slow SAE_I edge that a level-sense inverter gives when it drives 36 sense NANDs (96 fF of extracted wiring besides the gates) is left to the timer bench.
+- The TMC bench takes ideal edges. The slow SAE_I edge that a level-sense inverter gives when it drives 36 sense NANDs (101 fF of extracted wiring besides the gates) is left to the timer bench.
 - Mismatch was not run on the extracted TMC. The timing study gave a unit sigma of about 1.1 ps on the netlist.
 - The TMC with a trim other than 0 was built and its wiring tested, but not simulated.
-- The TMC is one row of 238 um. A layout with mirrored backward units, or the backward path on a second row, would shorten the links that cross a forward unit; it was not drawn.
+- The TMC is one row of 238 um. A forward link still crosses two backward units (about 3 fF), and a layout with the forward path on a row of its own was not drawn.
 - Antenna and density rules were not run.

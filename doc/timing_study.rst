@@ -798,52 +798,52 @@ The TMC unit and a TMC of 12 forward units are drawn (logic cells and TMC datash
      - 62.2
      - 72.7
      - 1.17
-     - 85.2
-     - 1.37
+     - 84.4
+     - 1.36
    * - tt_cold
      - 61.8
      - 71.8
      - 1.16
-     - 83.9
-     - 1.36
+     - 83.0
+     - 1.34
    * - tt_hot
      - 63.5
      - 74.7
      - 1.18
-     - 87.6
-     - 1.38
+     - 86.8
+     - 1.37
    * - ss_hot
      - 98.8
      - 117.7
      - 1.19
-     - 137.3
-     - 1.39
+     - 135.8
+     - 1.37
    * - ff_cold
      - 41.4
      - 47.6
      - 1.15
-     - 55.7
-     - 1.35
+     - 55.2
+     - 1.33
    * - sf
      - 61.2
      - 71.4
      - 1.17
-     - 83.0
-     - 1.36
+     - 82.2
+     - 1.34
    * - fs
      - 63.2
      - 73.9
      - 1.17
-     - 87.3
-     - 1.38
+     - 86.4
+     - 1.37
 
 Every corner differs by more than 10 %, and by nearly the same factor, for three reasons that were separated at tt.
 
 - The study's devices of two fingers share their drains, and the drawn cells have each of them as one finger of the same width, whose junction is larger. On the schematic netlist of the drawn cells, where the kit model sizes the junctions, the chain gives 68.8 ps, 1.11 times the study.
 - The drawn diffusion columns sit on the 0.41 um slot grid, 0.265 um from the gate, and the unit's own wiring adds 2.5 fF to MID. The extracted chain gives 72.7 ps, 1.06 times the schematic.
-- In the TMC each unit drives a link to a unit that is not its neighbour in the row. The links carry 3.2 fF (forward) and 3.3 to 8.6 fF (backward) of extracted wiring, much of it coupling to the SAE_I and N tracks beside them, so the unit in place is 1.17 times the chain.
+- In the TMC each unit drives a link to a unit that is not its neighbour in the row. The forward links carry about 3 fF of extracted wiring and the backward links 2.2 to 4.5 fF, much of it coupling to the SAE_I and N tracks beside them, so the unit in place is 1.16 times the chain. Before the backward units were flipped their links crossing a forward unit carried up to 8.6 fF.
 
-The ratio holds within 0.04 over the corners, so the multiplication and the count keep their form, and only the time scale changes. The study's T of 327 ps at tt is 3.8 units in place against 5.2 in section 6, still above the 3.5 units that the plan asks for, and the untrimmed output of the DCCRBD grows with the unit. The clock-to-data-out estimate of section 8, which counts several stages as one unit of 62 ps, is left as it stands. A shorter link needs backward units mirrored in the row or the backward path on a second row, and neither was drawn.
+The ratio holds within 0.05 over the corners, so the multiplication and the count keep their form, and only the time scale changes. The study's T of 327 ps at tt is 3.9 units in place against 5.2 in section 6, still above the 3.5 units that the plan asks for, and the untrimmed output of the DCCRBD grows with the unit. The clock-to-data-out estimate of section 8, which counts several stages as one unit of 62 ps, is left as it stands. A shorter forward link needs the forward path on a row of its own, which was not drawn.
 
 14. What was not run
 ====================
