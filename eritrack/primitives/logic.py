@@ -213,21 +213,24 @@ class Row:
     def via(self, layer, x, y):
         self.cell.rect(layer, x - V_HALF, y - V_HALF, x + V_HALF, y + V_HALF)
 
+    def lift(self, x, y, layer, to):
+        """A Metal2 line from a pin to height to, with a Via1 first under a Metal1 pin."""
+        if layer == "Metal1":
+            self.via("Via1", x, y)
+        return self.line(x, y, to)
+
     def port(self, net):
         """A port of one pin: labelled on Metal2, rising from Metal1 where it must."""
         (x, y, layer, rect), = self.pins.pop(net)
         if layer == "Metal1":
-            self.via("Via1", x, y)
-            layer, rect = "Metal2", self.line(x, y, y)
+            layer, rect = "Metal2", self.lift(x, y, layer, y)
         self.cell.pins.append(Pin(net, layer, rect))
 
     def tie(self, net, rail):
         """Every pin of net to the rail above (VDD) or below (VSS) on its own Metal2 line."""
         y = tech.snap((RAIL_VDD + HEIGHT) // 2) if rail == "VDD" else RAIL_VSS // 2
         for x, y_pin, layer, _ in self.pins.pop(net):
-            if layer == "Metal1":
-                self.via("Via1", x, y_pin)
-            self.line(x, y_pin, y)
+            self.lift(x, y_pin, layer, y)
             self.via("Via1", x, y)
 
     def strap(self, net, y):
@@ -238,9 +241,7 @@ class Row:
         """
         pins = self.pins.pop(net)
         for x, y_pin, layer, _ in pins:
-            if layer == "Metal1":
-                self.via("Via1", x, y_pin)
-            self.line(x, y_pin, y)
+            self.lift(x, y_pin, layer, y)
         xs = [x for x, *_ in pins]
         box = self.cell.rect("Metal2", min(xs) - 100, y - 100, max(xs) + 100, y + 100)
         self.cell.pins.append(Pin(net, "Metal2", box))
@@ -274,14 +275,11 @@ class Row:
         for left, right, net in boxes:
             track = chosen[net]
             for x, y, layer, _ in self.pins.pop(net):
-                if layer == "Metal1":
-                    self.via("Via1", x, y)
-                self.line(x, y, track)
+                self.lift(x, y, layer, track)
                 self.via("Via2", x, track)
             box = self.cell.rect("Metal3", left, track - 100, right, track + 100)
             if net in label:
                 self.cell.pins.append(Pin(net, "Metal3", box))
-        return chosen
 
     def finish(self):
         """Label the rails and any single-pin ports; left-over pins stay open."""
