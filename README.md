@@ -2,7 +2,7 @@
 
 Eritrack is a Python library of SG13G2 1.2 V layout primitives and an array compiler for SRAM sense-enable timing. Every primitive is one Python description that yields both its SPICE subcircuit and its GDS, so schematic and layout cannot drift apart. The first product is a 16-word by 16-bit SRAM macro timed by a digitized cascade replica bitline (DCCRBD) with a timing multiplier, beside a conventional replica column on the same array.
 
-This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and 16-row data and CONV replica columns in three sizes, among them the weak-read cell that the read timing study picked, with the 8-row half replica lines of the DCCRBD. It also holds the latch sense amplifier with its guard ring, offset bench and guard-ring check, the level-sense inverter with and without its reset, the guard-ring generator, the logic gates and latch on one row height, the TMC delay unit with a 12-unit TMC and its bench, and the generator of the read word-line level with its bench. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the sense amplifier and level-sense datasheet (`doc/sense_amp.rst`) the logic cells and TMC datasheet (`doc/logic.rst`) and the read-level generator datasheet (`doc/read_level.rst`), the study in the read timing study (`doc/timing_study.rst`), and the open items in `signoff/pending`.
+This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and 16-row data and CONV replica columns in three sizes, among them the weak-read cell that the read timing study picked, with the 8-row half replica lines of the DCCRBD. It also holds the latch sense amplifier with its guard ring, offset bench and guard-ring check, the level-sense inverter with and without its reset, the guard-ring generator, the logic gates and latch on one row height, the TMC delay unit with a 12-unit TMC and its bench, and the generator of the read word-line level with its bench. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the sense amplifier and level-sense datasheet (`doc/sense_amp.rst`), the logic cells and TMC datasheet (`doc/logic.rst`) and the read-level generator datasheet (`doc/read_level.rst`), the study in the read timing study (`doc/timing_study.rst`), and the open items in `signoff/pending`.
 
 ## 1. Commands
 
