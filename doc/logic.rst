@@ -151,11 +151,11 @@ The row takes NMOS from 0.15 to 1.5 um and PMOS from 0.3 to 1.3 um, and the gene
      - 34.57
      - 10
    * - tmc, N = 12, d = 0
-     - 237.80 x 5.27
-     - 1253.21
-     - 362
+     - 241.08 x 5.27
+     - 1270.49
+     - 366
 
-The compiler builds the TMC for N from 1 to 32 forward units and a trim d from 0 to N, and it refuses an N or d that is not a whole number or lies outside its range with a message that names the range (``tests/test_tmc.py``).
+The area figure of ``signoff run`` (CELL.area_um2) is larger, by the NWell that reaches 0.1 um past each side. The compiler builds the TMC for N from 1 to 32 forward units and a trim d from 0 to N, and it refuses an N or d that is not a whole number or lies outside its range with a message that names the range (``tests/test_tmc.py``).
 
 4. TMC bench
 ============
