@@ -280,5 +280,5 @@ The patch ``tests/faults/tmc_backward_trimmed.patch`` draws one backward unit a 
 - The TMC bench takes ideal edges. The slow SAE_I edge that a level-sense inverter gives when it drives 36 sense NANDs (101 fF of extracted wiring besides the gates) is left to the timer bench.
 - Mismatch was not run on the extracted TMC. The timing study gave a unit sigma of about 1.1 ps on the netlist.
 - The TMC with a trim other than 0 was built and its wiring tested, but not simulated.
-- The TMC is one row of 238 um. A forward link still crosses two backward units (about 3 fF), and a layout with the forward path on a row of its own was not drawn.
+- The TMC is one row of 241 um. A forward link still crosses two backward units (about 3 fF), and a layout with the forward path on a row of its own was not drawn.
 - Antenna and density rules were not run.
