@@ -2,7 +2,7 @@
 # ============================================================================
 # crossings.sh    a bench at the corner crossings, outside CI
 # ============================================================================
-# usage: benches/crossings.sh BENCH [SAMPLES]
+# usage: benches/crossings.sh BENCH [SAMPLES], SAMPLES 0 for the nominal run
 # Runs signoff sim on the extracted cells at each crossing of section 2.5 of
 # the plan that the seven signed-off corners leave out, and writes the mean,
 # sigma and range of every figure to build/crossings/BENCH.txt.
@@ -32,8 +32,11 @@ crossings=(
 for line in "${crossings[@]}"; do
     read -r corner temp vdd <<< "$line"
     folder="$out/$bench-$corner-$temp-$vdd"
+    # signoff sim exits non-zero on a missed row; the run's figures are still
+    # read below, where a run without them fails, and the missed rows are listed
     signoff sim signoff/eritrack.toml "$bench" --corner "$corner" --at "temp=$temp" --at "vdd=$vdd" \
-        --samples "$samples" --out "$folder" > "$folder.log" 2>&1
+        --samples "$samples" --out "$folder" > "$folder.log" 2>&1 || true
+    grep "^row .*, missed" "$folder.log" | sed "s/^/$corner $temp C $vdd V  /" >> "$report" || true
     python3 - "$folder" "$bench" "$corner" "$temp" "$vdd" >> "$report" <<'PY'
 import sys
 sys.path.insert(0, ".")

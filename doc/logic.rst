@@ -261,6 +261,89 @@ The figures of ``signoff sim signoff/eritrack.toml tmc --corner C`` on the extra
 
 A sweep of T from 150 to 420 ps in steps of 10 ps at tt (``signoff sim ... --at t=...``) moved the count from 2 to 5, and each of its three steps fell where x + t0 crosses a whole number, x being T / tau, with t0 between 0.489 and 0.496 units from the three steps together. The half-unit offset therefore sits within 0.01 units of its aim at tt. The first inverter is the unit's inverter (0.5/1.0 um) and the second a 0.3/0.6 um inverter, and a pair of the unit's inverters gave 0.63 to 0.68 units in the same sweep. At ss_hot count_excess is -0.50, so the interval lies at a unit edge there, where the capture resolves slowly and out_excess reaches 4.17. The output row runs at tt only.
 
+The ten crossings of supply and temperature outside the seven corners were run once outside CI with ``benches/crossings.sh tmc 0``, the nominal run on the extracted cells at each. Both rows hold at every crossing, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature (C)
+     - VDD (V)
+     - tau in place (ps)
+     - Count
+     - count_excess
+     - out_excess
+   * - ss
+     - -40
+     - 1.08
+     - 137.7
+     - 2
+     - -0.47
+     - 3.12
+   * - ff
+     - 125
+     - 1.08
+     - 84.7
+     - 4
+     - -0.01
+     - 2.78
+   * - sf
+     - -40
+     - 1.08
+     - 106.4
+     - 3
+     - -0.19
+     - 2.79
+   * - sf
+     - -40
+     - 1.32
+     - 65.3
+     - 5
+     - -0.21
+     - 2.94
+   * - sf
+     - 125
+     - 1.08
+     - 104.6
+     - 3
+     - -0.25
+     - 2.95
+   * - sf
+     - 125
+     - 1.32
+     - 71.4
+     - 5
+     - 0.24
+     - 2.90
+   * - fs
+     - -40
+     - 1.08
+     - 110.8
+     - 3
+     - -0.07
+     - 2.57
+   * - fs
+     - -40
+     - 1.32
+     - 68.4
+     - 5
+     - 0.03
+     - 2.71
+   * - fs
+     - 125
+     - 1.08
+     - 109.8
+     - 3
+     - -0.10
+     - 2.63
+   * - fs
+     - 125
+     - 1.32
+     - 75.2
+     - 5
+     - 0.48
+     - 2.69
+
 5. Second methods
 =================
 

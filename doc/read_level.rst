@@ -342,13 +342,100 @@ The same bench at tt on the netlist of the generator (``signoff sim signoff/erit
 
 No figure differs by more than 10 mV. The level is a DC figure, the same on both netlists, and 1.9 mV over the study's because the trimmed bleeder and boost move the amplifier's offset. On the schematic the dump comes about 60 ps earlier, since its switch nodes carry no wiring, and lifts RL 2.19 mV over its level before the word lines load it, which reads 161.5 ps of settling. The 101.8 fF of wiring on RL and the later dump hold the extracted rail within 1.04 mV.
 
-8. What was not run
+8. Crossings
+============
+
+The ten crossings of supply and temperature outside the seven corners were run once outside CI with ``benches/crossings.sh read_level 0``, the nominal run of the bench on the extracted cell at each. The figures are given in the following table, with the rows that each crossing misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Temperature (C)
+     - VDD (V)
+     - Level (mV)
+     - Line at 1 ns (mV)
+     - Settling (ps)
+     - Rows missed
+   * - ss
+     - -40
+     - 1.08
+     - 595.54
+     - 530.47
+     - 0
+     - none
+   * - ff
+     - 125
+     - 1.08
+     - 423.64
+     - 425.47
+     - 0
+     - band, line
+   * - sf
+     - -40
+     - 1.08
+     - 587.46
+     - 550.42
+     - 0
+     - none
+   * - sf
+     - -40
+     - 1.32
+     - 664.28
+     - 663.01
+     - 0
+     - band, line
+   * - sf
+     - 125
+     - 1.08
+     - 518.42
+     - 517.65
+     - 0
+     - none
+   * - sf
+     - 125
+     - 1.32
+     - 607.58
+     - 607.22
+     - 0
+     - band, line
+   * - fs
+     - -40
+     - 1.08
+     - 493.16
+     - 493.39
+     - 0
+     - band, line
+   * - fs
+     - -40
+     - 1.32
+     - 574.41
+     - 575.75
+     - 0
+     - none
+   * - fs
+     - 125
+     - 1.08
+     - 415.42
+     - 417.60
+     - 1498.5
+     - band, line, settle
+   * - fs
+     - 125
+     - 1.32
+     - 507.10
+     - 509.92
+     - 1500
+     - settle
+
+The level runs from 415 mV (fs, 125 C, 1.08 V) to 664 mV (sf, -40 C, 1.32 V), against the band of 500 to 600 mV that the seven corners hold. The replica bias follows the data cell, so the level falls where the cell is strong and rises where it is weak, and its supply slope (about 0.33 V/V at sf, -40 C) moves it by about 80 mV over the supply range. At fs and 125 C the rail drifts 2.3 and 2.8 mV above its level during the read, just past the 2 mV of the settling row. The band is the study's range over the seven corners and not a figure that the timers have been shown to need, so whether the generator must hold it at the crossings or only track the cell is left to the timer blocks, and these misses stand listed in the pending list. The cell was not changed for them.
+
+9. What was not run
 ===================
 
 The following were not run.
 
 - Mismatch samples. The study gave the level a sigma of 7.4 mV at tt, against margins of 1.2 and 1.6 mV to the band at sf and fs, and no row samples it.
-- The crossings of supply and temperature outside the seven corners on the final cell.
 - A second read one cycle after the first, so the refill of the reservoir in the low phase is not measured.
 - Wire resistance, since the extraction holds capacitance only.
 - The cell in a macro with its drawn word-line drivers, whose timing sets the moment of the dump against the word-line edge.
