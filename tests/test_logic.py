@@ -125,3 +125,24 @@ def test_gds_puts_a_shape_where_the_instance_says(mirror, flip):
     shapes = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(8, 0)))
     box = shapes.bbox()
     assert (box.left, box.bottom, box.right, box.top) == instance.place((100, 200, 300, 600))
+
+
+@pytest.mark.parametrize("nets, fits", [(11, True), (12, False)])
+def test_row_takes_one_track_a_net_up_to_the_last(nets, fits):
+    from eritrack.cell import CellError as Refused
+    from eritrack.primitives.logic import TRACKS, Row
+
+    assert len(TRACKS) == 11
+    row = Row("r", ["VDD", "VSS"])
+    small = inv("inv_x1", 300, 600)
+    # every net has a pin in the first half and one in the second, so all spans overlap
+    for n in range(nets):
+        row.place(f"L{n}", small, {"A": f"N{n}", "Y": f"X{n}", "VDD": "VDD", "VSS": "VSS"})
+    for n in range(nets):
+        row.place(f"R{n}", small, {"A": f"N{n}", "Y": f"Z{n}", "VDD": "VDD", "VSS": "VSS"})
+    if fits:
+        row.wire()
+        assert len(row.cell.shapes["Metal3"]) == nets
+    else:
+        with pytest.raises(Refused, match="no Metal3 track left"):
+            row.wire()
