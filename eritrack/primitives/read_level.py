@@ -210,7 +210,7 @@ def _finger_width(part):
     return spec.w // spec.fingers
 
 
-class Row:
+class IslandRow:
     """Islands of one kind along a baseline, gates reached from the channel side."""
 
     def __init__(self, cell, names, kind, base, up, rail_edge):
@@ -359,7 +359,7 @@ def _sides(parts, nets, columns, gates, n):
 
 def _pmos_groups(names, starts, routed):
     """Stripes of the PMOS row with its groups at these starts, the VDD stripe left of the first (no drawing)."""
-    probe = Row(Cell("probe", ["X"]), names, "pmos", 0, False, 0)
+    probe = IslandRow(Cell("probe", ["X"]), names, "pmos", 0, False, 0)
     stripes, ends = [Terminal("VDD", starts[0] - PITCH, 0, False)], []
     for group, x in zip(PMOS_ROW, starts):
         for island in group:
@@ -449,7 +449,7 @@ def read_level(name="read_level"):
     cap_base = TAP_PSD[1] + tech.PSD_J
     cap_top = cap_base + max(_finger_width(part) for part in CAPACITORS.tokens[1::2])
     rail_b = tech.snap(cap_top + PAD + PAD_HALF + tech.M1_E)
-    caps = Row(cell, names, "nmos", cap_base, True, RAIL)
+    caps = IslandRow(cell, names, "nmos", cap_base, True, RAIL)
     vss_x = _draw_capacitors(cell, caps, cap_top, rail_b)
 
     # ------------------------------------------------------------------------
@@ -457,7 +457,7 @@ def read_level(name="read_level"):
     # ------------------------------------------------------------------------
     nmos_base = rail_b + ROW_CLEAR
     reserved = [t.x for t in caps.terminals] + [vss_x]
-    nmos = Row(cell, names, "nmos", nmos_base, True, rail_b + RAIL)
+    nmos = IslandRow(cell, names, "nmos", nmos_base, True, rail_b + RAIL)
     x = EDGE
     for island in NMOS_ROW:
         _, _, _, stripes = nmos.layout(island, 0, routed)
@@ -496,7 +496,7 @@ def read_level(name="read_level"):
                for part in island.tokens[1::2])
     pmos_top = pmos_pads + PAD + foot
     height = tech.snap(pmos_top + PMOS_CLEAR)
-    pmos = Row(cell, names, "pmos", pmos_top, False, height - RAIL)
+    pmos = IslandRow(cell, names, "pmos", pmos_top, False, height - RAIL)
     for group, x in zip(PMOS_ROW, best[0]):
         for island in group:
             x = pmos.place(island, x, routed) + ISLAND_GAP
