@@ -8,18 +8,25 @@ abuts the top row.  The CONV column puts its replica cells next to the
 bottom end, where the replica control line enters.
 """
 
-from ..primitives.bitcell import MINIMUM, bitcell, dummy_cell, replica_cell
-from ..primitives.precharge import precharge
+from .. import tech
+from ..primitives.bitcell import MINIMUM, bitcell, dummy_cell, replica_cell, replica_cell_fingered
+from ..primitives.foot_driver import foot_driver
+from ..primitives.precharge import precharge, rbl_precharge
 from ..tiler import Tiler
 
 ROWS = 16
 
 
-def _stack(name, rows, top, pitch):
-    tiler = Tiler(name, pitch[0], pitch[1])
+def _stack(name, rows, top, pitch, bottom=None):
+    """Rows from y = 0, or above a bottom cell, on the manufacturing grid when there is one."""
+    tiler = Tiler(name, pitch[0], tech.GRID if bottom else pitch[1])
+    base = 0
+    if bottom:
+        tiler.place(bottom, 0, 0, name="FOOT_DRIVER")
+        base = bottom.height
     for row, cell in enumerate(rows):
-        tiler.place(cell, 0, row * pitch[1], mirror=row % 2 == 1, name=f"R{row}")
-    tiler.place(top, 0, len(rows) * pitch[1], name="PRE")
+        tiler.place(cell, 0, base + row * pitch[1], mirror=row % 2 == 1, name=f"R{row}")
+    tiler.place(top, 0, base + len(rows) * pitch[1], name="PRE")
     return tiler
 
 
@@ -41,3 +48,25 @@ def replica_column(name="column16_conv", sizes=MINIMUM, replicas=2, m=1, rows=RO
     names = {("R0", "BL"): "RBL", ("PRE", "PRE_B"): "RPRE_B"}
     return tiler.build(["RBL", "RWL", "RPRE_B", "VDD", "VSS"], names,
                        doc=f"CONV replica column, {replicas} replica cells (m = {m}) and {rows - replicas} dummy cells")
+
+
+def fingered_column(name, sizes, replicas, m, rows=ROWS, precharge_width=600, foot_width=None):
+    """A replica column of shared-contact replica cells under a replica-line precharge.
+
+    With foot_width the cells are tied to a foot line, whose driver of that
+    pull-down width sits under row 0 and pulls FOOT down on START.
+    """
+    foot = foot_width is not None
+    replica = replica_cell_fingered(f"replica_{name}", sizes, m, foot=foot)
+    dummy = dummy_cell(f"dummy_{name}", sizes)
+    top = rbl_precharge(f"precharge_{name}", sizes, precharge_width)
+    driver = foot_driver(f"driver_{name}", sizes, foot_width) if foot else None
+    stack = [replica] * replicas + [dummy] * (rows - replicas)
+    tiler = _stack(name, stack, top, (replica.width, replica.height), driver)
+    names = {("R0", "BL"): "RBL", ("PRE", "PRE_B"): "RPRE_B"}
+    ports = ["RBL", "RWL", "RPRE_B"] + (["START", "FOOT"] if foot else []) + ["VDD", "VSS"]
+    start = (f", tied to a foot line with a {foot_width / 1000:g} um pull-down on START" if foot
+             else ", tied to VSS")
+    return tiler.build(ports, names,
+                       doc=f"replica column, {replicas} replica cells (m = {m} in shared-contact fingers) and "
+                           f"{rows - replicas} dummy cells under a {precharge_width / 1000:g} um precharge{start}")

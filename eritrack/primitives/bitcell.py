@@ -79,6 +79,7 @@ POLY_STEP = 360                 # NMOS top to the pull-up gate, clear of access 
 PMOS_STEP = 270                 # QB track to the PMOS strip
 STRAP = 300                     # supply straps from the centre line
 STRAP_VIA = 250                 # VSS strap via above the edge, clear of the mirrored row's
+CONTACT_SPACE = 140             # contact to gate where a dogbone steps (Cnt.c and Gat.d)
 
 
 @dataclass
@@ -244,6 +245,91 @@ def replica_cell(name="replica_cell", sizes=MINIMUM, m=1):
     gate_to_vss(cell, centres[1])
     storage = pd_l.metal["left"]
     cell.rect("Metal1", storage[0], storage[1], f.centre + tech.CNT_A // 2, storage[3])
+    return cell.validate()
+
+
+# ----------------------------------------------------------------------------
+# Replica cell in fingers around shared bitline contacts
+# ----------------------------------------------------------------------------
+END_REGION = 370                # outer diffusion: contact space, contact and enclosure
+INNER_REGION = 440              # diffusion shared by two fingers
+FINGER_X = 105                  # first diffusion edge, as the bitcell's BL diffusion
+BAR_Y = (1600, 1900)            # RWL poly bar above the fingers
+TRACK_Y = (2040, 2200)          # Metal1 track from the inner drains to BL
+LINK_Y = (650, 860)             # Metal1 link from the sources to FOOT
+FOOT_X = 3500                   # FOOT on Metal2, between the VSS strap and BLB
+
+
+def replica_cell_fingered(name="replica_cell_fingered", sizes=WEAK_READ, m=2, foot=False):
+    """Replica cell whose access is m fingers of the data access, two to a bitline contact.
+
+    The fingers take the whole NMOS strip, so the storage devices are left
+    out and the tied node is the fingers' source: VSS, or FOOT with foot=True.
+    """
+    if isinstance(m, bool) or not isinstance(m, int) or not 1 <= m <= M_MAX:
+        raise CellError(f"{name}: the strength ratio m must be a whole number from 1 to {M_MAX}, not {m!r}")
+    f = frame(sizes)
+    s, c = f.sizes, f.centre
+    tied = "FOOT" if foot else "VSS"
+
+    # drains at the odd places of S D S D ..., so that two fingers share each inner one
+    drain_first = m % 2 == 1
+    nets = [("BL" if (place % 2 == 0) == drain_first else tied) for place in range(m + 1)]
+    lengths = [END_REGION] + [INNER_REGION] * (m - 1) + [END_REGION]
+    span = sum(lengths) + m * s.l_ax
+    if FINGER_X + span > f.width - FINGER_X:
+        raise CellError(f"{name}: {m} fingers of {s.l_ax} nm need {span} nm, more than the cell holds")
+    ports = ["BL", "BLB", "RWL", "VDD", "VSS"] + (["FOOT"] if foot else [])
+    cell = Cell(name, ports, width=f.width, height=f.height, feedthrough=("BLB", "VDD"),
+                doc=f"replica cell, m = {m} in shared-contact fingers, tied to {tied}, {describe(sizes)}")
+    supplies(cell, f)
+
+    # fingers, each inner diffusion drawn by both neighbours and contacted by the right one
+    metal, x = [], FINGER_X + lengths[0]
+    for finger in range(m):
+        last = finger == m - 1
+        left = Side(nets[finger], lengths[finger], True, CONTACT_SPACE)
+        right = Side(nets[finger + 1], lengths[finger + 1], last, CONTACT_SPACE)
+        drawn = transistor(cell, f"PG{finger + 1}", "nmos", x, NMOS_Y, s.w_ax, s.l_ax, left, "RWL", right, "VSS",
+                           poly_above=BAR_Y[1] - NMOS_Y - s.w_ax)
+        metal.append(drawn.metal["left"])
+        if last:
+            metal.append(drawn.metal["right"])
+        x += s.l_ax + lengths[finger + 1]
+
+    # RWL: poly bar over the fingers, one contact over the first, Metal3 to the centre line
+    first = FINGER_X + lengths[0]
+    cell.rect("GatPoly", first, BAR_Y[0], x - lengths[-1], BAR_Y[1])
+    gate = tech.snap(first + s.l_ax / 2)
+    bar = (BAR_Y[0] + BAR_Y[1]) // 2
+    poly_contact(cell, gate, bar)
+    via_stack(cell, gate, bar, "Metal3", m1=(215, 105))
+    cell.rect("Metal3", gate - tech.V1_A // 2 - tech.VN_C1, bar - 100, c + 100, bar + 100)
+    cell.pin("RWL", "Metal3", c - 100, 0, c + 100, f.height)
+
+    # drains up to one track and over to BL
+    drains = [box for box, net in zip(metal, nets) if net == "BL"]
+    for box in drains:
+        cell.rect("Metal1", box[0], box[1], box[2], TRACK_Y[1])
+    cell.rect("Metal1", f.bl_x - 105, TRACK_Y[0], max(box[2] for box in drains), TRACK_Y[1])
+    via_y = (TRACK_Y[0] + TRACK_Y[1]) // 2
+    cell.rect("Metal1", f.bl_x - 105, via_y - 145, f.bl_x + 105, via_y + 145)
+    half = tech.V1_A // 2
+    cell.rect("Via1", f.bl_x - half, via_y - half, f.bl_x + half, via_y + half)
+    cell.pin("BL", "Metal2", f.bl_x - 100, 0, f.bl_x + 100, f.height)
+    cell.pin("BLB", "Metal2", f.blb_x - 100, 0, f.blb_x + 100, f.height)
+
+    # sources down to the VSS rail, or to the FOOT link
+    sources = [box for box, net in zip(metal, nets) if net == tied]
+    bottom = LINK_Y[0] if foot else 0
+    for box in sources:
+        cell.rect("Metal1", box[0], bottom, box[2], box[3])
+    if foot:
+        cell.rect("Metal1", min(box[0] for box in sources), LINK_Y[0],
+                  max(FOOT_X + 145, max(box[2] for box in sources)), LINK_Y[1])
+        link_y = (LINK_Y[0] + LINK_Y[1]) // 2
+        cell.rect("Via1", FOOT_X - half, link_y - half, FOOT_X + half, link_y + half)
+        cell.pin("FOOT", "Metal2", FOOT_X - 100, 0, FOOT_X + 100, f.height)
     return cell.validate()
 
 
