@@ -2,7 +2,7 @@
 # catalog.py    the cells that the build writes
 # ============================================================================
 
-from .blocks.column import column, fingered_column, replica_column
+from .blocks.column import column, replica_column, replica_line
 from .primitives.bitcell import (LONG, MINIMUM, WEAK_READ, Sizes, bitcell, dummy_cell, replica_cell,
                                replica_cell_fingered)
 from .primitives.guard_ring import guard_ring
@@ -43,18 +43,23 @@ CELLS = {
     "rbl_half_wr":          lambda: replica_column("rbl_half_wr", WEAK_READ, replicas=6, m=2, rows=8),
     "rbl_half_wr_m3":       lambda: replica_column("rbl_half_wr_m3", WEAK_READ, replicas=6, m=3, rows=8),
     "rbl_stub_wr":          lambda: replica_column("rbl_stub_wr", WEAK_READ, replicas=6, m=2, rows=6),
+    "replica_cell_wr_m3":   lambda: replica_cell("replica_cell_wr_m3", WEAK_READ, 3),
     "replica_cell_wr_f2":   lambda: replica_cell_fingered("replica_cell_wr_f2", WEAK_READ, 2),
     "replica_cell_wr_f3":   lambda: replica_cell_fingered("replica_cell_wr_f3", WEAK_READ, 3),
     "replica_cell_wr_foot2": lambda: replica_cell_fingered("replica_cell_wr_foot2", WEAK_READ, 2, foot=True),
     "replica_cell_wr_foot3": lambda: replica_cell_fingered("replica_cell_wr_foot3", WEAK_READ, 3, foot=True),
-    "column16_conv_wr_f2":  lambda: fingered_column("column16_conv_wr_f2", WEAK_READ, 2, 2, precharge_width=600),
-    "column16_conv_wr_f3":  lambda: fingered_column("column16_conv_wr_f3", WEAK_READ, 2, 3, precharge_width=900),
-    "rbl_half_wr_f2":       lambda: fingered_column("rbl_half_wr_f2", WEAK_READ, 6, 2, 8, precharge_width=1800),
-    "rbl_half_wr_f3":       lambda: fingered_column("rbl_half_wr_f3", WEAK_READ, 6, 3, 8, precharge_width=2700),
-    "column16_conv_wr_foot2": lambda: fingered_column("column16_conv_wr_foot2", WEAK_READ, 2, 2, foot_width=1800),
-    "column16_conv_wr_foot3": lambda: fingered_column("column16_conv_wr_foot3", WEAK_READ, 2, 3, foot_width=2700),
-    "rbl_half_wr_foot2":    lambda: fingered_column("rbl_half_wr_foot2", WEAK_READ, 6, 2, 8, foot_width=5400),
-    "rbl_half_wr_foot3":    lambda: fingered_column("rbl_half_wr_foot3", WEAK_READ, 6, 3, 8, foot_width=8100),
+    "column16_conv_wr_f2":  lambda: replica_line("column16_conv_wr_f2", WEAK_READ, 2, 2, precharge_width=600),
+    "column16_conv_wr_f3":  lambda: replica_line("column16_conv_wr_f3", WEAK_READ, 2, 3, precharge_width=900),
+    "rbl_half_wr_f2":       lambda: replica_line("rbl_half_wr_f2", WEAK_READ, 6, 2, 8, precharge_width=2000),
+    "rbl_half_wr_f3":       lambda: replica_line("rbl_half_wr_f3", WEAK_READ, 6, 3, 8, precharge_width=2900),
+    "column16_conv_wr_w3":  lambda: replica_line("column16_conv_wr_w3", WEAK_READ, 2, 3, precharge_width=900,
+                                                  shared=False),
+    "rbl_half_wr_w3":       lambda: replica_line("rbl_half_wr_w3", WEAK_READ, 6, 3, 8, precharge_width=2900,
+                                                  shared=False),
+    "column16_conv_wr_foot2": lambda: replica_line("column16_conv_wr_foot2", WEAK_READ, 2, 2, foot_width=1800),
+    "column16_conv_wr_foot3": lambda: replica_line("column16_conv_wr_foot3", WEAK_READ, 2, 3, foot_width=2700),
+    "rbl_half_wr_foot2":    lambda: replica_line("rbl_half_wr_foot2", WEAK_READ, 6, 2, 8, foot_width=5400),
+    "rbl_half_wr_foot3":    lambda: replica_line("rbl_half_wr_foot3", WEAK_READ, 6, 3, 8, foot_width=8100),
     "sense_amp":            lambda: sense_amp("sense_amp"),
     "guard_ring_p":         lambda: guard_ring("guard_ring_p", 2000, 1500, "p"),
     "guard_ring_n":         lambda: guard_ring("guard_ring_n", 2000, 1500, "n"),

@@ -12,6 +12,7 @@ from .. import tech
 from ..primitives.bitcell import MINIMUM, bitcell, dummy_cell, replica_cell, replica_cell_fingered
 from ..primitives.foot_driver import foot_driver
 from ..primitives.precharge import precharge, rbl_precharge
+from ..cell import CellError
 from ..tiler import Tiler
 
 ROWS = 16
@@ -50,14 +51,20 @@ def replica_column(name="column16_conv", sizes=MINIMUM, replicas=2, m=1, rows=RO
                        doc=f"CONV replica column, {replicas} replica cells (m = {m}) and {rows - replicas} dummy cells")
 
 
-def fingered_column(name, sizes, replicas, m, rows=ROWS, precharge_width=600, foot_width=None):
-    """A replica column of shared-contact replica cells under a replica-line precharge.
+def replica_line(name, sizes, replicas, m, rows=ROWS, precharge_width=600, foot_width=None, shared=True):
+    """A replica column under a replica-line precharge, its cells in shared-contact fingers.
 
     With foot_width the cells are tied to a foot line, whose driver of that
-    pull-down width sits under row 0 and pulls FOOT down on START.
+    pull-down width sits under row 0 and pulls FOOT down on START.  With
+    shared=False the cells keep one access m times wide, for comparison.
     """
     foot = foot_width is not None
-    replica = replica_cell_fingered(f"replica_{name}", sizes, m, foot=foot)
+    if foot and not shared:
+        raise CellError(f"{name}: only a replica cell in fingers can be tied to a foot line")
+    if shared:
+        replica = replica_cell_fingered(f"replica_{name}", sizes, m, foot=foot)
+    else:
+        replica = replica_cell(f"replica_{name}", sizes, m)
     dummy = dummy_cell(f"dummy_{name}", sizes)
     top = rbl_precharge(f"precharge_{name}", sizes, precharge_width)
     driver = foot_driver(f"driver_{name}", sizes, foot_width) if foot else None
@@ -65,8 +72,8 @@ def fingered_column(name, sizes, replicas, m, rows=ROWS, precharge_width=600, fo
     tiler = _stack(name, stack, top, (replica.width, replica.height), driver)
     names = {("R0", "BL"): "RBL", ("PRE", "PRE_B"): "RPRE_B"}
     ports = ["RBL", "RWL", "RPRE_B"] + (["START", "FOOT"] if foot else []) + ["VDD", "VSS"]
-    start = (f", tied to a foot line with a {foot_width / 1000:g} um pull-down on START" if foot
-             else ", tied to VSS")
+    access = "in shared-contact fingers" if shared else "as one wide access"
+    tied = f"tied to a foot line with a {foot_width / 1000:g} um pull-down on START" if foot else "tied to VSS"
     return tiler.build(ports, names,
-                       doc=f"replica column, {replicas} replica cells (m = {m} in shared-contact fingers) and "
-                           f"{rows - replicas} dummy cells under a {precharge_width / 1000:g} um precharge{start}")
+                       doc=f"replica line, {replicas} replica cells (m = {m} {access}) and {rows - replicas} dummy "
+                           f"cells under a {precharge_width / 1000:g} um precharge, {tied}")

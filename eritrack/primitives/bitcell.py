@@ -255,8 +255,10 @@ END_REGION = 370                # outer diffusion: contact space, contact and en
 INNER_REGION = 440              # diffusion shared by two fingers
 FINGER_X = 105                  # first diffusion edge, as the bitcell's BL diffusion
 BAR_Y = (1600, 1900)            # RWL poly bar above the fingers
-TRACK_Y = (2040, 2200)          # Metal1 track from the inner drains to BL
+TRACK_Y = (2100, 2260)          # Metal1 track from the inner drains to BL
 LINK_Y = (650, 860)             # Metal1 link from the sources to FOOT
+RWL_SHIFT = 125                 # RWL contact right of the first gate's centre
+RWL_PAD = (360, 100)            # its Metal2 pad, along the bar and clear of the BL track
 FOOT_X = 3500                   # FOOT on Metal2, between the VSS strap and BLB
 
 
@@ -300,10 +302,10 @@ def replica_cell_fingered(name="replica_cell_fingered", sizes=WEAK_READ, m=2, fo
     # RWL: poly bar over the fingers, one contact over the first, Metal3 to the centre line
     first = FINGER_X + lengths[0]
     cell.rect("GatPoly", first, BAR_Y[0], x - lengths[-1], BAR_Y[1])
-    gate = tech.snap(first + s.l_ax / 2)
+    gate = tech.snap(first + s.l_ax / 2 + RWL_SHIFT)
     bar = (BAR_Y[0] + BAR_Y[1]) // 2
     poly_contact(cell, gate, bar)
-    via_stack(cell, gate, bar, "Metal3", m1=(215, 105))
+    via_stack(cell, gate, bar, "Metal3", m1=(215, 105), m2=RWL_PAD)
     cell.rect("Metal3", gate - tech.V1_A // 2 - tech.VN_C1, bar - 100, c + 100, bar + 100)
     cell.pin("RWL", "Metal3", c - 100, 0, c + 100, f.height)
 
