@@ -1,0 +1,4 @@
+* a device without its drain area
+.subckt line RBL VSS
+X0 VSS VSS RBL VSS sg13_lv_nmos pd=1u as=0.1p ps=1u w=0.2u l=0.8u
+.ends line
