@@ -298,7 +298,49 @@ The bitline wiring capacitance of one cell is given in the following table. The 
 
 The hand value omits the Metal1 pad of the bitline contact and the coupling to the storage node, which is why it reads low. The junction of the access device adds about as much again, as the device's AD and PD in the extracted netlist show (0.125 um2 and 1.66 um). The extracted bitline of column16_long, with the precharge, carries 7.18 fF of wiring.
 
-8. Sign-off status
+8. Replica lines of the second study round
+==========================================
+
+The second round of the read timing study starts every replica line at the line, by the release of its precharge or by the fall of a foot line, and weighs the charge of each part of a half line against the CONV line. Its cells are drawn at the weak-read pitch and listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+     - Width x height (um)
+   * - replica_cell_wr_f2, replica_cell_wr_f3
+     - replica cell of m fingers of the data access (0.20/0.80 um), sources on VSS
+     - 4.590 x 3.940
+   * - replica_cell_wr_foot2, replica_cell_wr_foot3
+     - the same with the sources on FOOT
+     - 4.590 x 3.940
+   * - replica_cell_wr_m3
+     - the first round's replica cell at m = 3, one access 0.60/0.80 um, for the current ratio
+     - 4.590 x 3.940
+   * - column16_conv_wr_f2, column16_conv_wr_f3
+     - CONV line, two fingered replica cells and 14 dummy cells, 0.6 and 0.9 um precharge
+     - 4.590 x 65.730 and 65.880
+   * - rbl_half_wr_f2, rbl_half_wr_f3
+     - half line, six fingered replica cells and two dummy cells, 2.0 and 2.9 um precharge
+     - 4.590 x 34.910 and 35.360
+   * - column16_conv_wr_w3, rbl_half_wr_w3
+     - the same lines at m = 3 with one wide access a cell, 0.9 and 2.9 um precharge
+     - 4.590 x 65.880 and 35.360
+   * - column16_conv_wr_foot2, column16_conv_wr_foot3
+     - CONV line of foot-tied cells, 0.6 um precharge, foot driver of 1.8 and 2.7 um under row 0
+     - 4.590 x 69.355 and 69.805
+   * - rbl_half_wr_foot2, rbl_half_wr_foot3
+     - half line of foot-tied cells, 0.6 um precharge, foot driver of 5.4 and 8.1 um under row 0
+     - 4.590 x 39.635 and 40.985
+
+The fingered replica cell fills the NMOS strip with m access fingers in a row. Each inner diffusion is shared by two fingers, so m = 2 has one bitline contact between two VSS contacts and m = 3 has two, in the order BL, VSS, BL, VSS with the first BL contact under the bitline. The gates join in a poly bar above the fingers, and one contact takes RWL up to its Metal3 line over the cell centre. A Metal1 track at 2.10 to 2.26 um joins the inner bitline contact to the bitline. The storage latch is left out, because the tied node is the fingers' source, so VDD and BLB only pass through. The foot variant runs the sources down to a Metal1 link at 0.65 to 0.86 um and up a Via1 to FOOT on Metal2 at x = 3.50 um. Every pin keeps its place in the bitcell, so the cell abuts dummy cells and the precharge.
+
+The replica-line precharge is one PMOS from VDD to BL in two fingers around one bitline contact, with a 0.30 um PMOS on BLB and no equalizer, whose drain would load the line. PRE_B runs across the cell on Metal3 as in the bitline precharge. The half line draws three times the current of the CONV line before its release, so its precharge is about three times as wide. The widths were set so that both lines sag by the same amount at the read level (read timing study, section 15).
+
+The foot driver is an inverter from START to FOOT under row 0. Its two NMOS fingers of half the pull-down width and two 0.50 um PMOS fingers share one drain column under the FOOT line, START comes up on Metal2 at x = 1.20 um and turns into a poly bar between the devices, and BL and RWL pass through on Metal2 and Metal3. The pull-down is 0.45 um for every replica finger on the line, so that the foot rises by the same few millivolts on every line.
+
+9. Sign-off status
 ==================
 
-Every cell of section 4 passes drc, lvs and pex in ``signoff run signoff/eritrack.toml``, with the replica control line on Metal3. The generator was also run over a range of sizes outside CI (lengths of 0.135 um, access lengths of 0.5, 1.205 and 3.4 um, pull-up lengths of 0.655 and 2.5 um, wider devices of 0.20, 0.45 and 0.30 um, each as bitcell, replica cell at m = 3, dummy cell and precharge, and a 16-row column at a 3.4 um access), and all 30 cells passed drc and lvs. The specification rows of the macro are open, as ``signoff/pending`` lists.
+Every cell of sections 4 and 8 passes drc, lvs and pex in ``signoff run signoff/eritrack.toml``, with the replica control line on Metal3. The generator was also run over a range of sizes outside CI (lengths of 0.135 um, access lengths of 0.5, 1.205 and 3.4 um, pull-up lengths of 0.655 and 2.5 um, wider devices of 0.20, 0.45 and 0.30 um, each as bitcell, replica cell at m = 3, dummy cell and precharge, and a 16-row column at a 3.4 um access), and all 30 cells passed drc and lvs. The specification rows of the macro are open, as ``signoff/pending`` lists.

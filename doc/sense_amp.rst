@@ -357,3 +357,116 @@ The shrunk device moves the offset far past every limit but does not widen its s
 The sense amplifier, both level-sense cells and both guard rings pass drc and pex, and the sense amplifier and level-sense cells pass lvs in ``signoff run signoff/eritrack.toml``. The sign-off's lvs refuses a cell whose schematic holds no device, so the standalone rings stand as 'tool:' rows in the pending list. The test of the ring primitive holds each ring to one closed piece of Activ and of Metal1 with every contact inside, and the ring drawn in the sense amplifier passes lvs with it.
 
 Outside CI, a block of two sense amplifiers side by side under two ``column16_wr`` columns (``benches/layout/sa_under_column.py``) was run through the kit's DRC deck with ``signoff run --only drc``. Its supplies are not joined, since the periphery rails that join them are not drawn yet, so only its DRC counts. It found the implants of neighbouring precharge cells 0.27 um apart (pSD.b), and the precharge now draws one implant across the cell, after which the block was clean.
+
+11. Buffered level sense
+========================
+
+The cells ``level_sense_buffered`` and ``level_sense_buffered_reset`` sense a replica bitline with a small first stage and a buffer of two inverters. The first stage is a 0.6/0.13 um PMOS over the two series 0.15/0.13 um NMOS of ``level_sense``, so its input takes about a third of the charge of the drawn inverter. The buffer's first inverter is small and skewed low, so it loads the first stage lightly and takes its rising output early. The output inverter drives a few tens of fF. There are three inversions from A to Y, so Y rises when A falls below the trip, as in ``level_sense``. The reset variant adds a 1/0.13 um NMOS from Y to VSS, gated by PRE, which holds Y low between reads.
+
+Both cells are 4.59 x 5.595 um and are drawn for the column of the weak-read cell like ``level_sense``. A arrives on Metal2 at x 0.155 to 0.355 um under the replica bitline, the top edge mirrors the bottom edge of a column, and the VDD rail with its N tap lies along the bottom edge. The column's supply straps run through the cell on Metal2, Y leaves on Metal2 at the bottom edge, and PRE runs across the cell on Metal3. The ports are A, Y, VDD and VSS, and PRE last in the reset variant.
+
+The devices are listed in the following table. Every device is a single finger at L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18 40
+
+   * - Devices
+     - Type
+     - W (um)
+     - Role
+   * - P1
+     - PMOS
+     - 0.6
+     - first stage pull-up, gate A
+   * - N1, N2
+     - NMOS
+     - 0.15 each
+     - first stage pull-down in series, gate A
+   * - BP, BN
+     - PMOS, NMOS
+     - 0.3, 0.6
+     - buffer inverter, from SENSE to BUFFER
+   * - OP1, OP2
+     - PMOS
+     - 2.0 each
+     - output pull-up, from BUFFER to Y
+   * - ON
+     - NMOS
+     - 1.0
+     - output pull-down
+   * - RESET
+     - NMOS
+     - 1.0
+     - Y to VSS while PRE is high, reset variant only
+
+The trip lies below the 0.74 V of the timing study. It is set by the PMOS against the NMOS stack near their thresholds, so a smaller PMOS lowers it. On the schematic at tt, a first stage that reaches 0.70 V needs a 1.0 um PMOS over three series NMOS or a 0.8 um PMOS over four, at about 2 fF of input. A diode-connected NMOS under the stack was also tried. It raised the DC trip above 0.8 V, but its node rests near VSS and A pulls it below ground on a falling ramp, so the first stage output began to rise only when A reached about 0.54 V. The cell therefore keeps the plain stack and its trip of 0.66 V.
+
+The bench ``benches/study/level_sense_trip.sp`` compares the cell with ``level_sense``. The trip is A at which Y crosses half the supply in a DC sweep of A. A then falls by half the supply in 300 ps and on to 0 V. The input charge is the integral of the current of the A source from VDD down to the trip, with two ``inv_x1`` gates on Y, so that the Miller charge of the first stage is counted. The effective capacitance is that charge over the swing. The delay runs from A at the trip to Y at half the supply, with the same two gates on Y. The edge is the 10 to 90 percent rise of Y with 30 fF on Y.
+
+The figures of the extracted cells at each corner are given in the following table. They come from plain ngspice runs of the bench on ``build/extracted/level_sense_buffered.spice`` and ``build/extracted/level_sense.spice`` (``signoff extract``). The DC trip of the schematic netlist is the same to 0.1 mV at every corner, since the wiring adds capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 13 13 14 14 16 16
+
+   * - Corner
+     - Trip (V)
+     - Old trip (V)
+     - C in (fF)
+     - Old C in (fF)
+     - Delay (ps)
+     - Edge, 30 fF (ps)
+   * - tt
+     - 0.662
+     - 0.749
+     - 1.78
+     - 4.12
+     - 195
+     - 67
+   * - tt_cold
+     - 0.652
+     - 0.723
+     - 1.76
+     - 4.07
+     - 201
+     - 63
+   * - tt_hot
+     - 0.684
+     - 0.799
+     - 1.80
+     - 4.22
+     - 187
+     - 73
+   * - ss_hot
+     - 0.606
+     - 0.682
+     - 1.70
+     - 3.88
+     - 279
+     - 103
+   * - ff_cold
+     - 0.729
+     - 0.843
+     - 1.87
+     - 4.42
+     - 137
+     - 45
+   * - sf
+     - 0.699
+     - 0.786
+     - 1.77
+     - 4.13
+     - 197
+     - 62
+   * - fs
+     - 0.624
+     - 0.711
+     - 1.78
+     - 4.09
+     - 194
+     - 72
+
+At tt the extracted input charge is 0.96 fC over the swing from 1.2 V to 0.662 V, against 1.86 fC for ``level_sense`` over its swing to 0.749 V. On the schematic netlist the new cell takes 0.69 fC (1.28 fF), and the wiring of A in the extracted cell adds 0.86 fF to VDD, VSS and SENSE. The delay of ``level_sense`` to its own output is 97 ps at tt and 136 ps at ss_hot, so the buffer roughly doubles the delay. With 30 fF on Y the two cells are within 30 ps of each other at tt (223 against 196 ps), because the output inverter of the new cell gives an edge of 67 ps where ``level_sense`` gives 166 ps.
+
+The buffered cells pass drc, lvs and pex in ``signoff run`` on a configuration of the two cells and ``level_sense``. The test ``tests/test_level_sense.py`` runs the bench on the schematic netlist at tt and holds the trip within 0.65 to 0.85 V and the input capacitance under 2 fF.

@@ -6,7 +6,7 @@ from .blocks.column import column, replica_column, replica_line
 from .primitives.bitcell import (LONG, MINIMUM, WEAK_READ, Sizes, bitcell, dummy_cell, replica_cell,
                                replica_cell_fingered)
 from .primitives.guard_ring import guard_ring
-from .primitives.level_sense import level_sense
+from .primitives.level_sense import level_sense, level_sense_buffered
 from .primitives.logic import inv, latch, nand2, nand3, nor2
 from .primitives.tmc import tmc, tmc_unit
 from .primitives.precharge import precharge
@@ -65,6 +65,8 @@ CELLS = {
     "guard_ring_n":         lambda: guard_ring("guard_ring_n", 2000, 1500, "n"),
     "level_sense":          lambda: level_sense("level_sense", WEAK_READ),
     "level_sense_reset":    lambda: level_sense("level_sense_reset", WEAK_READ, reset=True),
+    "level_sense_buffered": lambda: level_sense_buffered("level_sense_buffered", WEAK_READ),
+    "level_sense_buffered_reset": lambda: level_sense_buffered("level_sense_buffered_reset", WEAK_READ, reset=True),
     "inv_x1":               lambda: inv("inv_x1", 300, 600),
     "inv_x2":               lambda: inv("inv_x2", 300, 600, fingers=2),
     "inv_x4":               lambda: inv("inv_x4", 300, 600, fingers=4),

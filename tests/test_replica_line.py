@@ -148,6 +148,12 @@ def test_fingers_carry_m_times_the_data_cell_current():
     assert found["ratio_f3"] / found["ratio_f2"] == pytest.approx(1.5, rel=0.05)
 
 
+def test_a_shorter_access_cannot_reach_m_of_three():
+    found = run(os.path.join(STUDY, "replica_current.sp"), "", ROOT, ["ratio_l013", "ratio_l030"])
+    print(found)
+    assert max(found.values()) < 2
+
+
 def test_equal_sag_on_conv_and_half_lines():
     wanted = ["sag_conv_f3_mv", "sag_ratio_f2", "sag_ratio_f3", "sag_ratio_w3", "sag_ratio_m3",
               "sag_half_foot3_mv", "foot_half_foot3_mv"]
