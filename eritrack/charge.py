@@ -95,11 +95,21 @@ def parse(path):
 
 def line_charge(path, net, high, low, vdd):
     """Charge in coulombs, by part, that net takes falling from high to low volts."""
+    return _sum(path, net, high, low, vdd)[0]
+
+
+def device_charge_by_gate(path, net, high, low, vdd):
+    """Junction and overlap charge of the devices on net, by the net of their gate."""
+    return _sum(path, net, high, low, vdd)[1]
+
+
+def _sum(path, net, high, low, vdd):
     if not high > low:
         raise MeasureError(f"the swing must fall, not run from {high} V to {low} V")
     devices, capacitors = parse(path)
     swing = high - low
     parts = {"wire": 0.0, "junction": 0.0, "overlap": 0.0}
+    by_gate = {}
     seen = False
     for one, two, value in capacitors:
         if net in (one, two) and one != two:
@@ -117,10 +127,13 @@ def line_charge(path, net, high, low, vdd):
                 reverse = (vdd - high, vdd - low)
             else:
                 reverse = (high, low)
-            parts["junction"] += (device[area] * junction_charge(kit["bottom"], *reverse)
-                                  + device[perimeter] * junction_charge(kit["sti"], *reverse)
-                                  + device["w"] * junction_charge(kit["gate"], *reverse))
-            parts["overlap"] += device["w"] * kit["overlap"] * swing
+            junction = (device[area] * junction_charge(kit["bottom"], *reverse)
+                        + device[perimeter] * junction_charge(kit["sti"], *reverse)
+                        + device["w"] * junction_charge(kit["gate"], *reverse))
+            overlap = device["w"] * kit["overlap"] * swing
+            parts["junction"] += junction
+            parts["overlap"] += overlap
+            by_gate[device["gate"]] = by_gate.get(device["gate"], 0.0) + junction + overlap
     if not seen:
         raise MeasureError(f"{path}: net {net} is on no device or capacitor")
-    return parts
+    return parts, by_gate

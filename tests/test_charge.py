@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from eritrack.bench import run
-from eritrack.charge import EPSILON_OX, JUNCTION, junction_charge, line_charge, number
+from eritrack.charge import EPSILON_OX, JUNCTION, device_charge_by_gate, junction_charge, line_charge, number
 from eritrack.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -80,6 +80,14 @@ def test_hand_line_by_parts():
 def test_bad_netlists_fail(name, words):
     with pytest.raises(MeasureError, match=words):
         line_charge(os.path.join(CASES, name), "RBL", 1.15, 0.75, 1.2)
+
+
+def test_device_charge_by_gate_adds_up_to_the_devices():
+    path = os.path.join(CASES, "line.spice")
+    parts, by_gate = line_charge(path, "RBL", 1.15, 0.75, 1.2), device_charge_by_gate(path, "RBL", 1.15, 0.75, 1.2)
+    assert set(by_gate) == {"RWL", "RPRE_B"}
+    assert sum(by_gate.values()) == pytest.approx(parts["junction"] + parts["overlap"])
+    assert by_gate["RPRE_B"] > by_gate["RWL"]
 
 
 def test_absent_net_and_rising_swing_fail():

@@ -4,7 +4,7 @@ buffered level sense against the drawn level sense, trip, input charge and delay
 * ============================================================================
 
 .lib cornerMOSlv.lib mos_tt
-.include ../../build/spice/CELL.spice
+.include ../../build/spice/level_sense_buffered.spice
 .include ../../build/spice/level_sense.spice
 .include ../../build/spice/inv_x1.spice
 .param vdd   = 1.2
@@ -29,11 +29,11 @@ Vold_l   l_old  0      dc {vdd} pwl(0 {vdd} {start} {vdd} {start+fall} 0)
 * ============================================================================
 
 * DC transfer
-Xdc_new  sweep  y_dc_new  vdd  0  CELL
+Xdc_new  sweep  y_dc_new  vdd  0  level_sense_buffered
 Xdc_old  sweep  y_dc_old  vdd  0  level_sense
 
 * input charge and delay, two inv_x1 gates on Y
-Xnew     a_new  y_new     vdd  0  CELL
+Xnew     a_new  y_new     vdd  0  level_sense_buffered
 Xold     a_old  y_old     vdd  0  level_sense
 Xg1      y_new  g1        vdd  0  inv_x1
 Xg2      y_new  g2        vdd  0  inv_x1
@@ -41,7 +41,7 @@ Xg3      y_old  g3        vdd  0  inv_x1
 Xg4      y_old  g4        vdd  0  inv_x1
 
 * delay and edge into a heavy load
-Xnew_l   l_new  y_new_l   vdd  0  CELL
+Xnew_l   l_new  y_new_l   vdd  0  level_sense_buffered
 Xold_l   l_old  y_old_l   vdd  0  level_sense
 Cnew     y_new_l  0  {load}
 Cold     y_old_l  0  {load}

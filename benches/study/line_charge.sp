@@ -3,9 +3,9 @@ charge of every replica line with its level sense, by a known current
 * line_charge.sp    capacitance of the CONV and half replica lines
 * ============================================================================
 * Each line is released at 100 ps and discharged by a known current from
-* 150 ps; C = I dt / dV between high and low, with the replica cells off
-* (RWL low, or FOOT at VDD with RWL at the read level).  The m3 lines are
-* the first round's, with its bitline precharge and level sense.
+* 150 ps, and C = I dt / dV from 50 mV to 450 mV under VDD.  The replica
+* cells stay off (RWL low, or FOOT at VDD with RWL at the read level).  The
+* m3 lines are the first round's, with its bitline precharge and level sense.
 
 .lib cornerMOSlv.lib mos_tt
 .include ../../build/spice/column16_conv_wr_f2.spice
@@ -25,8 +25,8 @@ charge of every replica line with its level sense, by a known current
 .param vdd   = 1.2
 .param level = 0.548
 .param sink  = 10u
-.param high  = 1.15
-.param low   = 0.75
+.param high  = {vdd - 0.05}
+.param low   = {vdd - 0.45}
 
 Vdd      vdd    0      {vdd}
 Vrl      rl     0      {level}
