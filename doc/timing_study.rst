@@ -858,3 +858,450 @@ The following were not run or not built.
 - The level-sense trip study over trip points other than the chosen inverter and the 0.15/0.50 um NMOS inverter of the first runs.
 - A run of either read fault (section 11).
 - Section 4's 1.5 V excursions of the long cell and of the 0.15/0.50 um access were toy decks outside ``benches/study``, and the read-current sigmas of section 2 are plain ngspice runs, not reproduced by a committed deck.
+
+15. Second round: replica lines
+===============================
+
+The second round starts every replica line at the line, by the release of its precharge or by the fall of a foot line, with its control line already at the read level. It opens with the cells of the lines and the charge that each part of a line takes, because a half line must carry about half the charge of the CONV line for T to come near a third of the CONV delay (design review, R12 and R14). The lines compared are given in the following table. All are drawn at the weak-read pitch and signed off in drc, lvs and pex (cell datasheet, section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 24 26
+
+   * - Lines
+     - Replica cell
+     - Start
+     - Precharge, CONV and half (um)
+   * - m3
+     - first round, one 0.60/0.80 um access
+     - precharge release
+     - bitline precharge 0.68 with equalizer
+   * - w3
+     - one 0.60/0.80 um access
+     - precharge release
+     - 0.9 and 2.9
+   * - f2, f3
+     - two or three 0.20/0.80 um fingers around shared bitline contacts
+     - precharge release
+     - 0.6 and 2.0, 0.9 and 2.9
+   * - foot2, foot3
+     - the same fingers, sources on FOOT
+     - foot fall
+     - 0.6 on both, foot pull-down 1.8 and 5.4, 2.7 and 8.1
+
+The figures of this round come from ``signoff sim`` on the extracted cells through ``benches/study/run_study.sh BENCH`` at each corner's generator level, unless a paragraph names another run. The level sense of the new lines is ``level_sense_buffered`` (section 18).
+
+16. Replica current ratio
+=========================
+
+The current ratio is the replica cell's current over the data cell's at the start of a read, with every bitline at VDD and every gate at the generator's level (``benches/study/replica_current.sp``). The data cell holds a zero and reads through its access and pull-down. The ratios at each corner are given in the following table. The last two columns are a single 0.20 um access of 0.13 and 0.30 um length, the shorter access that design review R13 rules out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Data cell (uA)
+     - m3, one access
+     - f2
+     - f3
+     - 0.20/0.13
+     - 0.20/0.30
+   * - tt
+     - 3.67
+     - 2.98
+     - 2.14
+     - 3.20
+     - 0.78
+     - 1.66
+   * - tt_cold
+     - 4.42
+     - 3.16
+     - 2.16
+     - 3.24
+     - 0.62
+     - 1.50
+   * - tt_hot
+     - 3.01
+     - 2.83
+     - 2.12
+     - 3.18
+     - 1.19
+     - 1.91
+   * - ss_hot
+     - 1.84
+     - 3.19
+     - 2.11
+     - 3.17
+     - 0.68
+     - 1.64
+   * - ff_cold
+     - 6.25
+     - 2.80
+     - 2.17
+     - 3.25
+     - 0.86
+     - 1.67
+   * - sf
+     - 3.83
+     - 3.20
+     - 2.14
+     - 3.21
+     - 0.85
+     - 1.66
+   * - fs
+     - 3.49
+     - 2.76
+     - 2.13
+     - 3.20
+     - 0.72
+     - 1.66
+
+The fingers hold their ratio within 2.11 to 2.17 and 3.17 to 3.25 over the corners, against 2.76 to 3.20 for the single wide access, because each finger has the data access's width and so its narrow-width threshold. A finger reads about 7 % more than the data access, whose source sits on the storage node 7 to 12 mV above VSS. The foot cell at FOOT = 0 reads as the fingered cell. The short accesses stay under 2 at every corner, so m = 3 cannot come from length, as R13 found. The figures are the same on the schematic netlists, since a DC current does not see the wiring, and ``tests/test_replica_line.py`` holds the schematic ratios at tt in a plain ngspice run of the same deck (2.14 and 3.20 for the fingers, 0.78 and 1.66 for the short accesses).
+
+17. Sag and foot
+================
+
+Before a precharge start the control line is up and the replica cells pull on the precharge, so each line sags below VDD. The half line draws three times the current of the CONV line, so its precharge is about three times as wide, and the widths were trimmed on ``benches/study/replica_sag.sp`` at tt until both lines sag alike. The sag at each corner is given in the following table, in mV. The foot columns give the foot's rise at the full replica current, with the precharge held and START high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - m3 CONV
+     - m3 half
+     - w3 CONV / half
+     - f2 CONV / half
+     - f3 CONV / half
+     - Foot, foot2 CONV / half
+     - Foot, foot3 CONV / half
+   * - tt
+     - 46.6
+     - 150
+     - 45.2 / 45.0
+     - 46.1 / 46.1
+     - 48.8 / 48.6
+     - 5.9 / 5.3
+     - 5.7 / 5.1
+   * - tt_cold
+     - 55.1
+     - 183
+     - 53.5 / 53.2
+     - 51.6 / 51.9
+     - 54.9 / 54.6
+     - 6.5 / 5.8
+     - 6.2 / 5.5
+   * - tt_hot
+     - 39.3
+     - 124
+     - 38.1 / 37.9
+     - 40.9 / 40.6
+     - 43.0 / 42.7
+     - 5.9 / 5.3
+     - 5.6 / 5.1
+   * - ss_hot
+     - 36.9
+     - 119
+     - 35.9 / 35.2
+     - 34.5 / 33.4
+     - 35.7 / 35.0
+     - 4.5 / 4.0
+     - 4.3 / 3.9
+   * - ff_cold
+     - 49.2
+     - 157
+     - 47.7 / 47.9
+     - 51.9 / 52.8
+     - 55.3 / 55.7
+     - 7.9 / 7.3
+     - 7.7 / 7.0
+   * - sf
+     - 46.8
+     - 151
+     - 45.3 / 45.2
+     - 43.1 / 43.2
+     - 45.6 / 45.5
+     - 6.3 / 5.7
+     - 6.1 / 5.5
+   * - fs
+     - 44.5
+     - 144
+     - 43.2 / 42.9
+     - 47.7 / 47.4
+     - 50.3 / 49.9
+     - 5.6 / 5.0
+     - 5.3 / 4.8
+
+With the new precharges the half line and the CONV line sag within 3 % of each other at every corner, 34 to 56 mV, which is 7 to 12 % of the swing to the trip. The first round's bitline precharge let the m3 half sag three times as far as its CONV line. The foot lines sag by under 0.01 mV before their start, so no current flows before it, and the foot rises by 4 to 8 mV at the full current. ``tests/test_replica_line.py`` holds the schematic sag ratios at tt within 0.9 to 1.1 and the foot line's sag under 1 mV.
+
+18. Level sense
+===============
+
+The buffered level sense (sense amplifier datasheet, section 11) has a first stage of a 0.6/0.13 um PMOS over two series 0.15/0.13 um NMOS and a buffer of two inverters. Its figures from ``benches/study/level_sense_trip.sp`` through ``signoff sim`` at each corner (no generator level) are given in the following table against the first round's level sense. C in is the charge that A takes from VDD down to the trip over that swing, with two ``inv_x1`` gates on Y, and the delay runs from A at the trip to Y at half the supply as A falls by half the supply in 300 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip (V)
+     - First round trip (V)
+     - C in (fF)
+     - First round C in (fF)
+     - Delay (ps)
+     - First round delay (ps)
+   * - tt
+     - 0.662
+     - 0.749
+     - 1.78
+     - 4.11
+     - 196
+     - 98
+   * - tt_cold
+     - 0.652
+     - 0.723
+     - 1.76
+     - 4.07
+     - 201
+     - 99
+   * - tt_hot
+     - 0.684
+     - 0.799
+     - 1.80
+     - 4.21
+     - 187
+     - 97
+   * - ss_hot
+     - 0.606
+     - 0.682
+     - 1.70
+     - 3.88
+     - 279
+     - 138
+   * - ff_cold
+     - 0.729
+     - 0.843
+     - 1.87
+     - 4.42
+     - 137
+     - 71
+   * - sf
+     - 0.699
+     - 0.786
+     - 1.77
+     - 4.13
+     - 197
+     - 99
+   * - fs
+     - 0.624
+     - 0.711
+     - 1.78
+     - 4.09
+     - 194
+     - 98
+
+The input takes 0.43 of the first round's charge but 1.78 fF, not the 1 fF of the plan, because the wiring of A inside the cell adds 0.5 fF to the 1.28 fF of the schematic netlist. The trip is 0.09 V lower at tt, which lengthens the swing of every line alike, and the cell's own delay doubles. The DC trip of the schematic netlist equals the extracted one within 0.1 mV at every corner, which is the second method for the trip. A first stage with a 0.70 V trip needs a 1.0 um PMOS over three series NMOS, about 2.1 fF (sense amplifier datasheet, section 11). The first round's input reads 4.1 fF here against the 5.4 fF of design review R14, whose run is not in the project, so the two methods could not be compared.
+
+19. Charge of the lines
+=======================
+
+The charge of each line is taken by the charge method of the data column, on a scale to suit the swing. The precharge is released, the replica cells stay off (RWL low, or FOOT at VDD with RWL at the read level), a known 10 uA current is drawn from the line, and C = I dt / dV over the 0.40 V from 50 mV to 450 mV under VDD. ``benches/study/line_charge.sp`` takes every line with its level sense at each corner, and ``benches/study/line_charge_one.sp`` and ``line_charge_foot.sp`` take one extracted line alone. The hand sum of ``eritrack.charge`` reads the extracted netlist of a line and adds its wiring (every capacitor on RBL), the junction of every drain on RBL from the kit's JUNCAP2 parameters over the same swing, and the gate overlap from the kit's overlap length and oxide. The parts at tt are given in the following table, in fF, with the charge method on the line alone and with its level sense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 10 10 11 10 10 12 12
+
+   * - Line
+     - Wire
+     - Replica drains
+     - Dummy drains
+     - Precharge
+     - Hand sum
+     - Line alone
+     - Hand / line
+     - With level sense
+   * - m3 CONV
+     - 7.37
+     - 0.98
+     - 2.85
+     - 1.15
+     - 12.35
+     - 12.53
+     - 0.99
+     - 17.11
+   * - m3 half
+     - 4.18
+     - 2.93
+     - 0.41
+     - 1.15
+     - 8.66
+     - 9.11
+     - 0.95
+     - 13.67
+   * - w3 CONV
+     - 7.33
+     - 0.98
+     - 2.85
+     - 0.49
+     - 11.65
+     - 12.41
+     - 0.94
+     - 14.17
+   * - w3 half
+     - 4.43
+     - 2.93
+     - 0.41
+     - 1.52
+     - 9.29
+     - 9.82
+     - 0.95
+     - 11.58
+   * - f2 CONV
+     - 7.95
+     - 0.51
+     - 2.85
+     - 0.34
+     - 11.65
+     - 11.74
+     - 0.99
+     - 13.50
+   * - f2 half
+     - 6.23
+     - 1.53
+     - 0.41
+     - 1.06
+     - 9.22
+     - 9.56
+     - 0.96
+     - 11.32
+   * - f3 CONV
+     - 8.38
+     - 0.85
+     - 2.85
+     - 0.49
+     - 12.57
+     - 13.34
+     - 0.94
+     - 15.10
+   * - f3 half
+     - 7.58
+     - 2.56
+     - 0.41
+     - 1.52
+     - 12.07
+     - 12.55
+     - 0.96
+     - 14.32
+   * - foot2 CONV
+     - 8.38
+     - 0.51
+     - 2.85
+     - 0.34
+     - 12.07
+     - 12.18
+     - 0.99
+     - 13.94
+   * - foot2 half
+     - 6.68
+     - 1.53
+     - 0.41
+     - 0.34
+     - 8.95
+     - 9.28
+     - 0.96
+     - 11.03
+   * - foot3 CONV
+     - 8.82
+     - 0.85
+     - 2.85
+     - 0.34
+     - 12.86
+     - 13.03
+     - 0.99
+     - 14.84
+   * - foot3 half
+     - 8.02
+     - 2.56
+     - 0.41
+     - 0.34
+     - 11.32
+     - 11.81
+     - 0.96
+     - 13.60
+
+The hand sum lies 1 to 6 % under the charge method on every line. The cause was not isolated. The sum takes the gate edge of each junction as the device width and adds no outer fringe of the gate. ``tests/test_charge.py`` holds the two within 0.85 to 1.15 on the extracted f3 half, foot3 half and w3 CONV lines at tt. The half line over the CONV line, each with its level sense, is given in the following table for every start and m.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - m3
+     - w3
+     - f2
+     - f3
+     - foot2
+     - foot3
+   * - tt
+     - 0.80
+     - 0.82
+     - 0.84
+     - 0.95
+     - 0.79
+     - 0.92
+   * - tt_cold
+     - 0.79
+     - 0.82
+     - 0.84
+     - 0.95
+     - 0.79
+     - 0.92
+   * - tt_hot
+     - 0.81
+     - 0.82
+     - 0.84
+     - 0.94
+     - 0.79
+     - 0.92
+   * - ss_hot
+     - 0.80
+     - 0.84
+     - 0.82
+     - 0.97
+     - 0.77
+     - 0.90
+   * - ff_cold
+     - 0.80
+     - 0.81
+     - 0.81
+     - 0.95
+     - 0.76
+     - 0.88
+   * - sf
+     - 0.80
+     - 0.82
+     - 0.84
+     - 0.95
+     - 0.79
+     - 0.92
+   * - fs
+     - 0.79
+     - 0.82
+     - 0.84
+     - 0.95
+     - 0.79
+     - 0.92
+
+No line reaches the 0.6 that the plan asks for. The best is the foot start at m = 2, 0.76 to 0.79, and the first round's m3 lines stay at 0.80, since the smaller level sense and the equal-sag precharge add about as much to the half as they take away. The table of parts shows why. The wiring of a line is 0.46 fF a row on the CONV line, so the half line's eight rows carry more than half of the CONV line's wiring once the replica cells add their own. At m = 3 the drains of the replica cells (RWL) and the dummy cells (VSS) come to about the same total on both lines, 3.3 to 3.8 fF, because six replica cells of m = 3 have the junction and overlap of about 14 data-width drains. At m = 2 the half's drains are 1.9 fF against 3.4 fF. The level sense and the precharge then add the same or more to the half line.
+
+The fingers do not pay at this access length. Sharing a bitline contact saves about 0.06 fF of junction and overlap a cell at m = 3, and the Metal1 track that joins the inner contact to the bitline, across 2.5 um of the cell and past the RWL poly bar, adds 0.5 fF of wiring a cell (about 0.2 fF of it to RWL). The f3 half therefore carries more charge than the w3 half. Two attempts at a shorter route were extracted on the single cell and discarded: the BL track moved up to 2.80 um (more wiring to VDD) and the RWL contact's Metal2 pad turned along the bar with the track at 2.10 um, which saved 0.05 fF a cell and is the drawn cell.
+
+By arithmetic on the tt parts above (not run), the foot2 half without its two dummy rows would carry about 9.5 fF with its level sense, 0.68 of the foot2 CONV line. That half line, and a replica cell at m = 3 whose wide access is tied to a foot, are left to the next part of the second round with the timers, since a half line of six rows changes the plan's 8-cell halves.
+
+20. What the second round has not run yet
+=========================================
+
+The following were not run in this part of the second round.
+
+- The timers themselves with these lines, the start edge, the TMC and the trim (the next part of the second round), so no figure of this part is a delay.
+- Mismatch of any of these benches, and their crossings.
+- A foot cell with the first round's wide access, and half lines without their dummy rows.
+- The charge of the foot line itself and the load of START on the foot driver.
+- Abutment of the buffered level sense under a column, beyond the drc of the single cell.
