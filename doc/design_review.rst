@@ -139,3 +139,43 @@ The changes that the read timing study proposes (section 10 of the study) were r
      - Arithmetic on the study's figures, and an m = 2 CONV in the ``timers.sp`` set-up (800 ps).
 
 The reviewer found the following sound. The precharge held through the control-line edge draws 73 to 137 uA and 1.6 to 2.7 fC a half line and shortens its delay by 2 to 8 ps. The late release is needed at ff_cold, where a half line released at the clock edge peaked at 1.501 V at the 552 mV level and 1.504 V at 574 mV. The lower control line's reset brings it to -4 mV before the second edge. The sae_mean_ratio row is out of reach at the points run: against the m = 3 CONV, the whole backward path taken off (trim 18) gives a ratio of 1.70, and against an m = 2 CONV the ratio reaches 1.25 only with the whole backward path taken off. A faster TMC unit does not change 3T. The reviewer could not check a higher level-sense trip (the run gave no start edge), other hold lengths or m for the halves, a faster unit, Monte Carlo, the generator's droop under the NMOS drivers, or a Metal2 netlist for the 2.41 fF coupling figure.
+
+4. Findings of the timer-control revision
+=========================================
+
+The plan's review added R12 to R16 when the timer control was revised (lines started at the line, control lines raised ahead, a small level sense and one trim). The table below gives what covers each finding now. The second round of the read timing study is in two parts, the replica lines (sections 15 to 20 of the study) and the timers, and only the first part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Control lines inside the cascade and wide replica drains left T at 0.64 of the CONV delay.
+     - high
+     - Lines started at the line, the lower half released by the upper level sense, and a half line of about half the CONV charge.
+     - In part. The charge of every line at the seven corners (read timing study, section 19, ``benches/study/line_charge.sp``): the half line carries 0.76 to 0.97 of the CONV line with its level sense, not 0.6. The timers, T over the unit and the ratio at one trim are the next part of the second round.
+   * - R13
+     - A shorter access at the data width cannot give m = 3.
+     - high
+     - The replica cell keeps the data length and takes m from width, in fingers around shared bitline contacts.
+     - ``benches/study/replica_current.sp`` at the seven corners (study, section 16): a 0.20/0.13 um access gives 0.62 to 1.19 of the data cell and a 0.20/0.30 um access 1.50 to 1.91, while the fingers give 2.11 to 2.17 and 3.17 to 3.25. ``tests/test_replica_line.py`` holds the short accesses under 2 and the fingers at m within bands on the schematic at tt.
+   * - R14
+     - The level sense and a holding precharge are most of a half line.
+     - high
+     - A level sense with a small first stage and a buffer, a precharge that sags the half and CONV lines alike or a foot-line start, and the charge of every part counted.
+     - The buffered level sense at 1.78 fF against 4.11 fF (study, section 18), the sag within 3 % on both lines at every corner and no current before a foot start (section 17), and the charge of every line by parts with its hand sum (section 19). ``tests/test_charge.py`` holds the hand sum against the charge method within 0.85 to 1.15 on three extracted lines at tt.
+   * - R15
+     - One trim cannot serve both the mean row and the trimmed-TMC catch.
+     - high
+     - The trim is set by the mean row within 2k - 2, and the fault is previewed at that trim.
+     - Not built yet. The timers of the second study round.
+   * - R16
+     - The shrunk-input fault cannot fail the sigma row.
+     - high
+     - The fault stays aimed at the sigma row as a listed miss and is aimed at the offset mean row, which catches it.
+     - The faults sa_input_shrunk (listed in ``signoff/pending``) and sa_input_shrunk_mean (caught) of ``signoff run signoff/eritrack.toml``.
