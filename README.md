@@ -2,7 +2,7 @@
 
 Eritrack is a Python library of SG13G2 1.2 V layout primitives and an array compiler for SRAM sense-enable timing. Every primitive is one Python description that yields both its SPICE subcircuit and its GDS, so schematic and layout cannot drift apart. The first product is a 16-word by 16-bit SRAM macro timed by a digitized cascade replica bitline (DCCRBD) with a timing multiplier, beside a conventional replica column on the same array.
 
-This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and 16-row data and CONV replica columns in three sizes, among them the weak-read cell that the read timing study picked, with the 8-row half replica lines of the DCCRBD. It also holds the latch sense amplifier with its guard ring, offset bench and guard-ring check, the level-sense inverter with and without its reset, the guard-ring generator, the logic gates and latch on one row height, the TMC delay unit with a 12-unit TMC and its bench, and the generator of the read word-line level with its bench. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the sense amplifier and level-sense datasheet (`doc/sense_amp.rst`), the logic cells and TMC datasheet (`doc/logic.rst`) and the read-level generator datasheet (`doc/read_level.rst`), the study in the read timing study (`doc/timing_study.rst`), and the open items in `signoff/pending`.
+This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and 16-row data and CONV replica columns in three sizes, among them the weak-read cell that the read timing study picked, with the 8-row half replica lines of the DCCRBD. It also holds the latch sense amplifier with its guard ring, offset bench and guard-ring check, the level-sense inverter with and without its reset, the guard-ring generator, the logic gates and latch on one row height, the TMC delay unit with a 12-unit TMC and its bench, and the generator of the read word-line level with its bench. For the second round of the study it holds replica cells in fingers around shared bitline contacts, tied to VSS or to a foot line, the replica-line precharge, the foot driver, the CONV and half replica lines built from them, and the buffered level sense, with the benches of their current ratio, sag, charge and trip. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the sense amplifier and level-sense datasheet (`doc/sense_amp.rst`), the logic cells and TMC datasheet (`doc/logic.rst`) and the read-level generator datasheet (`doc/read_level.rst`), the study in the read timing study (`doc/timing_study.rst`), and the open items in `signoff/pending`.
 
 ## 1. Commands
 
@@ -25,10 +25,10 @@ The repository is laid out as follows.
 
 | Path | Content |
 |---|---|
-| eritrack/ | tech (layers and rules), cell, mos (transistor generator), netlist, gds, tiler, measure and bench (figures of extracted netlists and study decks), timing (hand formulas of the study), study (figures of study runs), catalog, command line |
-| eritrack/primitives/ | bitcell, replica cell and dummy cell; precharge; sense amplifier; level-sense inverter; guard ring; logic gates, latch and their row wiring; TMC unit and TMC; read-level generator |
+| eritrack/ | tech (layers and rules), cell, mos (transistor generator), netlist, gds, tiler, measure and bench (figures of extracted netlists and study decks), charge (line charge by hand from an extracted netlist), timing (hand formulas of the study), study (figures of study runs), catalog, command line |
+| eritrack/primitives/ | bitcell, replica cells and dummy cell; precharge and replica-line precharge; foot driver; sense amplifier; level-sense inverters; guard ring; logic gates, latch and their row wiring; TMC unit and TMC; read-level generator |
 | eritrack/checks/ | guard-ring check of the sense amplifier's layout and extracted netlist |
-| eritrack/blocks/ | data column and CONV replica column |
+| eritrack/blocks/ | data column, CONV replica column and the replica lines of the second round |
 | benches/ | ngspice decks: the write-margin, read-disturb, offset, TMC and read-level benches of the sign-off, the read-current study, the read timing study (benches/study) and the run-cost stand-in (benches/cost) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/fixtures files from elsewhere, tests/faults planted faults |
