@@ -13,12 +13,10 @@ Metal3, and START arrives on Metal2 at the bottom edge.
 
 from .. import tech
 from ..cell import Cell, CellError
-from ..mos import Side, poly_contact, tap_contacts, transistor, via_stack
-from .bitcell import FOOT_X, PSD_TAP, PTAP, STRAP, STRAP_VIA, WEAK_READ, describe, frame
+from ..mos import Side, poly_contact, transistor, via_stack
+from .bitcell import FOOT_X, PSD_TAP, PTAP, WEAK_READ, describe, frame
+from .level_sense import PMOS_Y, edge_supplies
 
-RAIL_VDD = 560                  # VDD rail height at the bottom edge
-NTAP = (240, 540)               # N tap under the VDD rail
-PMOS_Y = 870                    # pSD.d1 clear of the N tap
 START_X = 1200                  # START via stack, between BL and the VDD strap
 CONTACT = 140
 
@@ -44,18 +42,8 @@ def foot_driver(name="foot_driver", sizes=WEAK_READ, w_pull_down=4000, w_pull_up
                     f"in two fingers, pitch of the bitcell with {describe(sizes)}")
 
     # supplies
-    cell.pin("VDD", "Metal1", 0, 0, w, RAIL_VDD)
-    cell.rect("Activ", 300, NTAP[0], w - 300, NTAP[1])
-    tap_contacts(cell, 300, w - 300, (NTAP[0] + NTAP[1]) // 2)
+    edge_supplies(cell, f)
     cell.rect("NWell", 0, 0, w, well_top)
-    cell.pin("VSS", "Metal1", 0, height - 400, w, height)
-    cell.rect("Activ", 300, height - PTAP[1], w - 300, height - PTAP[0])
-    cell.rect("pSD", 0, height - PSD_TAP, w, height)
-    tap_contacts(cell, 300, w - 300, height - (PTAP[0] + PTAP[1]) // 2)
-    half = tech.V1_A // 2
-    for net, x, y in (("VDD", c - STRAP, RAIL_VDD // 2), ("VSS", c + STRAP, height - STRAP_VIA)):
-        cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
-        cell.rect("Via1", x - half, y - half, x + half, y + half)
 
     # both devices on two gate lines around the FOOT column
     reach = CONTACT + tech.CNT_A + tech.CNT_C

@@ -51,6 +51,22 @@ REACH       = CONTACT + tech.CNT_A + tech.CNT_C
 GATE_STEP   = LENGTH + 2 * CONTACT + tech.CNT_A
 
 
+def edge_supplies(cell, f):
+    """VDD rail and N tap along the bottom edge, the column's VSS edge along the top, and the straps."""
+    w, height, c = cell.width, cell.height, f.centre
+    cell.pin("VDD", "Metal1", 0, 0, w, RAIL_VDD)
+    cell.rect("Activ", 300, NTAP[0], w - 300, NTAP[1])
+    tap_contacts(cell, 300, w - 300, (NTAP[0] + NTAP[1]) // 2)
+    cell.pin("VSS", "Metal1", 0, height - RAIL_VSS, w, height)
+    cell.rect("Activ", 300, height - PTAP[1], w - 300, height - PTAP[0])
+    cell.rect("pSD", 0, height - PSD_TAP, w, height)
+    tap_contacts(cell, 300, w - 300, height - (PTAP[0] + PTAP[1]) // 2)
+    half = tech.V1_A // 2
+    for net, x, y in (("VDD", c - STRAP, RAIL_VDD // 2), ("VSS", c + STRAP, height - STRAP_VIA)):
+        cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
+        cell.rect("Via1", x - half, y - half, x + half, y + half)
+
+
 def level_sense(name="level_sense", sizes=WEAK_READ, reset=False):
     f = frame(sizes)
     w, c = f.width, f.centre
@@ -76,21 +92,9 @@ def level_sense(name="level_sense", sizes=WEAK_READ, reset=False):
     # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
-    cell.pin("VDD", "Metal1", 0, 0, w, RAIL_VDD)
-    cell.rect("Activ", 300, NTAP[0], w - 300, NTAP[1])
-    tap_contacts(cell, 300, w - 300, (NTAP[0] + NTAP[1]) // 2)
+    edge_supplies(cell, f)
     cell.rect("NWell", 0, 0, w, NTAP[1] + tech.NW_E)
     cell.rect("NWell", left - REACH - tech.NW_C, 0, right + LENGTH + REACH + tech.NW_C, well_top)
-
-    cell.pin("VSS", "Metal1", 0, height - RAIL_VSS, w, height)
-    cell.rect("Activ", 300, height - PTAP[1], w - 300, height - PTAP[0])
-    cell.rect("pSD", 0, height - PSD_TAP, w, height)
-    tap_contacts(cell, 300, w - 300, height - (PTAP[0] + PTAP[1]) // 2)
-
-    half = tech.V1_A // 2
-    for net, x, y in (("VDD", c - STRAP, RAIL_VDD // 2), ("VSS", c + STRAP, height - STRAP_VIA)):
-        cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
-        cell.rect("Via1", x - half, y - half, x + half, y + half)
 
     # ------------------------------------------------------------------------
     # Pull-up, two fingers around the Y drain
@@ -211,21 +215,9 @@ def level_sense_buffered(name="level_sense_buffered", sizes=WEAK_READ, reset=Fal
     # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
-    cell.pin("VDD", "Metal1", 0, 0, w, RAIL_VDD)
-    cell.rect("Activ", 300, NTAP[0], w - 300, NTAP[1])
-    tap_contacts(cell, 300, w - 300, (NTAP[0] + NTAP[1]) // 2)
+    edge_supplies(cell, f)
     cell.rect("NWell", 0, 0, w, well_top)
     cell.rect("pSD", 0, PMOS_Y - tech.PSD_I, w, pmos_top + tech.PSD_I)
-
-    cell.pin("VSS", "Metal1", 0, height - RAIL_VSS, w, height)
-    cell.rect("Activ", 300, height - PTAP[1], w - 300, height - PTAP[0])
-    cell.rect("pSD", 0, height - PSD_TAP, w, height)
-    tap_contacts(cell, 300, w - 300, height - (PTAP[0] + PTAP[1]) // 2)
-
-    half = tech.V1_A // 2
-    for net, x, y in (("VDD", c - STRAP, RAIL_VDD // 2), ("VSS", c + STRAP, height - STRAP_VIA)):
-        cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
-        cell.rect("Via1", x - half, y - half, x + half, y + half)
 
     def to_rail(metal, net):
         if net == "VDD":

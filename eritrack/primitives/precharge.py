@@ -23,17 +23,9 @@ NWELL_Y = 700
 INSET = 210                     # bitline contacts inside the Metal2 bitlines, for NW.c at the cell edge
 
 
-def precharge(name="precharge", sizes=MINIMUM, w_precharge=W_PRECHARGE, w_equalize=W_EQUALIZE):
-    f = frame(sizes)
-    c, bl, blb, w = f.centre, f.bl_x, f.blb_x, f.width
-    top = PRECHARGE_Y + max(w_precharge, 300)
-    ntap_y = max(top + tech.PSD_I + tech.PSD_D1, top + tech.ACT_B)
-    height = ntap_y + 540
-    cell = Cell(name, ["BL", "BLB", "PRE_B", "VDD", "VSS"], width=w, height=height, feedthrough=("VSS",),
-                doc=f"bitline precharge, {w_precharge / 1000:g} um precharge and {w_equalize / 1000:g} um "
-                    f"equalize devices, pitch of the bitcell with {describe(sizes)}")
-
-    # supplies
+def supplies(cell, f, ntap_y):
+    """The bitcell's VSS edge along the bottom, the VDD rail and N tap at the top, the well and the straps."""
+    w, height, c = cell.width, cell.height, f.centre
     cell.pin("VSS", "Metal1", 0, 0, w, RAIL_VSS)
     cell.rect("Activ", 300, PTAP[0], w - 300, PTAP[1])
     cell.rect("pSD", 0, 0, w, PSD_TAP)
@@ -46,6 +38,21 @@ def precharge(name="precharge", sizes=MINIMUM, w_precharge=W_PRECHARGE, w_equali
     for net, x, y in (("VSS", c + STRAP, STRAP_VIA), ("VDD", c - STRAP, (ntap_y - 20 + height) // 2)):
         cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
         cell.rect("Via1", x - half, y - half, x + half, y + half)
+
+
+def precharge(name="precharge", sizes=MINIMUM, w_precharge=W_PRECHARGE, w_equalize=W_EQUALIZE):
+    f = frame(sizes)
+    c, bl, blb, w = f.centre, f.bl_x, f.blb_x, f.width
+    top = PRECHARGE_Y + max(w_precharge, 300)
+    ntap_y = max(top + tech.PSD_I + tech.PSD_D1, top + tech.ACT_B)
+    height = ntap_y + 540
+    cell = Cell(name, ["BL", "BLB", "PRE_B", "VDD", "VSS"], width=w, height=height, feedthrough=("VSS",),
+                doc=f"bitline precharge, {w_precharge / 1000:g} um precharge and {w_equalize / 1000:g} um "
+                    f"equalize devices, pitch of the bitcell with {describe(sizes)}")
+
+    # supplies
+    supplies(cell, f, ntap_y)
+    half = tech.V1_A // 2
 
     # equalizer, gate on the centre line
     contact_edge = tech.CNT_A // 2
@@ -129,22 +136,12 @@ def rbl_precharge(name="rbl_precharge", sizes=WEAK_READ, width=600):
     ntap_y = max(top + tech.PSD_I + tech.PSD_D1, top + tech.ACT_B)
     height = ntap_y + 540
     cell = Cell(name, ["BL", "BLB", "PRE_B", "VDD", "VSS"], width=w, height=height, feedthrough=("VSS",),
-                doc=f"replica-line precharge, {width / 1000:g} um in two fingers, BLB at VDD, "
+                doc=f"replica-line precharge, {width / 1000:g} um in two fingers and 0.3 um on BLB, "
                     f"pitch of the bitcell with {describe(sizes)}")
 
     # supplies
-    cell.pin("VSS", "Metal1", 0, 0, w, RAIL_VSS)
-    cell.rect("Activ", 300, PTAP[0], w - 300, PTAP[1])
-    cell.rect("pSD", 0, 0, w, PSD_TAP)
-    tap_contacts(cell, 300, w - 300, (PTAP[0] + PTAP[1]) // 2)
-    cell.pin("VDD", "Metal1", 0, ntap_y - 20, w, height)
-    cell.rect("Activ", 300, ntap_y, w - 300, ntap_y + 300)
-    tap_contacts(cell, 300, w - 300, ntap_y + 150)
-    cell.rect("NWell", 0, NWELL_Y, w, height)
+    supplies(cell, f, ntap_y)
     half = tech.V1_A // 2
-    for net, x, y in (("VSS", c + STRAP, STRAP_VIA), ("VDD", c - STRAP, (ntap_y - 20 + height) // 2)):
-        cell.pin(net, "Metal2", x - 100, 0, x + 100, height)
-        cell.rect("Via1", x - half, y - half, x + half, y + half)
 
     # fingers VDD | BL | VDD
     end, inner = tech.CNT_C + tech.CNT_A + 140, 2 * 140 + tech.CNT_A
