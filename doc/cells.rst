@@ -334,7 +334,7 @@ The second round of the read timing study starts every replica line at the line,
      - half line of foot-tied cells, 0.6 um precharge, foot driver of 5.4 and 8.1 um under row 0
      - 4.590 x 39.635 and 40.985
 
-The fingered replica cell fills the NMOS strip with m access fingers in a row. Each inner diffusion is shared by two fingers, so m = 2 has one bitline contact between two VSS contacts and m = 3 has two, in the order BL, VSS, BL, VSS with the first BL contact under the bitline. The gates join in a poly bar above the fingers, and one contact takes RWL up to its Metal3 line over the cell centre. A Metal1 track at 2.10 to 2.26 um joins the inner bitline contact to the bitline. The storage latch is left out, because the tied node is the fingers' source, so VDD and BLB only pass through. The foot variant runs the sources down to a Metal1 link at 0.65 to 0.86 um and up a Via1 to FOOT on Metal2 at x = 3.50 um. Every pin keeps its place in the bitcell, so the cell abuts dummy cells and the precharge.
+The fingered replica cell fills the NMOS strip with m access fingers in a row. Each inner diffusion is shared by two fingers, so m = 2 has one bitline contact between two VSS contacts and m = 3 has two, in the order BL, VSS, BL, VSS with the first BL contact under the bitline. The gates join in a poly bar above the fingers, and one contact takes RWL up to its Metal3 line over the cell centre. A Metal1 track at 2.10 to 2.26 um joins the inner bitline contact to the bitline. The storage latch is left out, because the tied node is the fingers' source, so VDD and BLB only pass through. The foot variant runs the sources down to a Metal1 link at 0.65 to 0.86 um and up a Via1 to FOOT on Metal2 at x = 3.50 um. Every pin keeps its place in the bitcell, so the cell abuts dummy cells and the precharge. The poly bar, the track and the link sit at fixed heights, so the generator refuses an access that reaches the bar, and only the weak-read size is signed off.
 
 The replica-line precharge is one PMOS from VDD to BL in two fingers around one bitline contact, with a 0.30 um PMOS on BLB and no equalizer, whose drain would load the line. PRE_B runs across the cell on Metal3 as in the bitline precharge. The half line draws three times the current of the CONV line before its release, so its precharge is about three times as wide. The widths were set so that both lines sag by the same amount at the read level (read timing study, section 15).
 

@@ -60,6 +60,12 @@ def test_finger_count_off_limits_is_refused(m):
         replica_cell_fingered("r", WEAK_READ, m)
 
 
+def test_fingers_that_reach_the_poly_bar_are_refused():
+    replica_cell_fingered("r", Sizes(w_ax=410, l_ax=800, l_pu=200), 2)
+    with pytest.raises(CellError, match="reaches the RWL poly bar"):
+        replica_cell_fingered("r", Sizes(w_ax=415, l_ax=800, l_pu=200), 2)
+
+
 def test_fingers_that_overrun_the_cell_are_refused():
     replica_cell_fingered("r", Sizes(w_ax=200, l_ax=1150, l_pu=200), 3)
     with pytest.raises(CellError, match="more than the cell holds"):

@@ -281,6 +281,8 @@ def replica_cell_fingered(name="replica_cell_fingered", sizes=WEAK_READ, m=2, fo
     span = sum(lengths) + m * s.l_ax
     if FINGER_X + span > f.width - FINGER_X:
         raise CellError(f"{name}: {m} fingers of {s.l_ax} nm need {span} nm, more than the cell holds")
+    if NMOS_Y + max(s.w_ax, tech.CNT_A + 2 * tech.CNT_C) + tech.GAT_D > BAR_Y[0]:
+        raise CellError(f"{name}: an access {s.w_ax} nm wide reaches the RWL poly bar")
     ports = ["BL", "BLB", "RWL", "VDD", "VSS"] + (["FOOT"] if foot else [])
     cell = Cell(name, ports, width=f.width, height=f.height, feedthrough=("BLB", "VDD"),
                 doc=f"replica cell, m = {m} in shared-contact fingers, tied to {tied}, {describe(sizes)}")
