@@ -1289,7 +1289,7 @@ The hand sum lies 1 to 6 % under the charge method on every line. The cause was 
      - 0.79
      - 0.92
 
-No line reaches the 0.6 that the plan asks for. The best is the foot start at m = 2, 0.76 to 0.79, and the first round's m3 lines stay at 0.80, since the smaller level sense and the equal-sag precharge add about as much to the half as they take away. The table of parts shows why. The wiring of a line is 0.46 fF a row on the CONV line, so the half line's eight rows carry more than half of the CONV line's wiring once the replica cells add their own. At m = 3 the drains of the replica cells (RWL) and the dummy cells (VSS) come to about the same total on both lines, 3.3 to 3.8 fF, because six replica cells of m = 3 have the junction and overlap of about 14 data-width drains. At m = 2 the half's drains are 1.9 fF against 3.4 fF. The level sense and the precharge then add the same or more to the half line.
+No line reaches the 0.6 that the plan asks for. ``signoff run signoff/eritrack.toml`` prints the foot2 figure at tt as the stretch row half_line_charge (0.791), which keeps the deck running as the cells change. The best is the foot start at m = 2, 0.76 to 0.79, and the first round's m3 lines stay at 0.80, since the smaller level sense and the equal-sag precharge add about as much to the half as they take away. The table of parts shows why. The wiring of a line is 0.46 fF a row on the CONV line, so the half line's eight rows carry more than half of the CONV line's wiring once the replica cells add their own. At m = 3 the drains of the replica cells (RWL) and the dummy cells (VSS) come to about the same total on both lines, 3.3 to 3.8 fF, because six replica cells of m = 3 have the junction and overlap of about 14 data-width drains. At m = 2 the half's drains are 1.9 fF against 3.4 fF. The level sense and the precharge then add the same or more to the half line.
 
 The fingers do not pay at this access length. Sharing a bitline contact saves about 0.06 fF of junction and overlap a cell at m = 3, and the Metal1 track that joins the inner contact to the bitline, across 2.5 um of the cell and past the RWL poly bar, adds 0.5 fF of wiring a cell (about 0.2 fF of it to RWL). The f3 half therefore carries more charge than the w3 half. Two attempts at a shorter route were extracted on the single cell and discarded: the BL track moved up to 2.80 um (more wiring to VDD) and the RWL contact's Metal2 pad turned along the bar with the track at 2.10 um, which saved 0.05 fF a cell and is the drawn cell.
 
