@@ -111,7 +111,7 @@ def precharge(name="precharge", sizes=MINIMUM, w_precharge=W_PRECHARGE, w_equali
 # ----------------------------------------------------------------------------
 RBL_BAR_Y = (1150, 1450)        # PRE_B poly bar under the fingers
 RBL_PMOS_Y = 1520               # Cnt.e and Gat.d clear of the bar
-RBL_STRAP_Y = (960, 1120)       # Metal1 from the drain to BL, under the bar's contact
+RBL_STRAP_Y = (960, 1120)       # Metal1 from the drain to BL, under the bar
 RBL_FINGER_X = 420              # first diffusion edge
 RBL_GATE_X = 3010               # PRE_B contact, clear of the VSS strap on Metal2
 BLB_WIDTH = 300                 # BLB precharge
