@@ -168,7 +168,7 @@ The plan's review added R12 to R16 when the timer control was revised (lines sta
      - The level sense and a holding precharge are most of a half line.
      - high
      - A level sense with a small first stage and a buffer, a precharge that sags the half and CONV lines alike or a foot-line start, and the charge of every part counted.
-     - The buffered level sense at 1.78 fF against 4.11 fF (study, section 18), the sag within 3 % on both lines at every corner and no current before a foot start (section 17), and the charge of every line by parts with its hand sum (section 19). ``tests/test_charge.py`` holds the hand sum against the charge method within 0.85 to 1.15 on three extracted lines at tt.
+     - The buffered level sense at 1.78 fF against 4.11 fF (study, section 18), the sag within 4 % on both lines at every corner and no current before a foot start (section 17), and the charge of every line by parts with its hand sum (section 19). ``tests/test_charge.py`` holds the hand sum against the charge method within 0.85 to 1.15 on three extracted lines at tt.
    * - R15
      - One trim cannot serve both the mean row and the trimmed-TMC catch.
      - high

@@ -1031,7 +1031,7 @@ Before a precharge start the control line is up and the replica cells pull on th
      - 5.6 / 5.0
      - 5.3 / 4.8
 
-With the new precharges the half line and the CONV line sag within 3 % of each other at every corner, 34 to 56 mV, which is 7 to 12 % of the swing to the trip. The first round's bitline precharge let the m3 half sag three times as far as its CONV line. The foot lines sag by under 0.01 mV before their start, so no current flows before it, and the foot rises by 4 to 8 mV at the full current. ``tests/test_replica_line.py`` holds the schematic sag ratios at tt within 0.9 to 1.1 and the foot line's sag under 1 mV.
+With the new precharges the half line and the CONV line sag within 4 % of each other at every corner, 33 to 56 mV, which is 7 to 10 % of the swing to the trip of the buffered level sense. The first round's bitline precharge let the m3 half sag three times as far as its CONV line. The foot lines sag by under 0.01 mV before their start, so no current flows before it, and the foot rises by 4 to 8 mV at the full current. ``tests/test_replica_line.py`` holds the schematic sag ratios at tt within 0.9 to 1.1 and the foot line's sag under 1 mV.
 
 18. Level sense
 ===============
