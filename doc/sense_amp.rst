@@ -361,7 +361,7 @@ Outside CI, a block of two sense amplifiers side by side under two ``column16_wr
 11. Buffered level sense
 ========================
 
-The cells ``level_sense_buffered`` and ``level_sense_buffered_reset`` sense a replica bitline with a small first stage and a buffer of two inverters. The first stage is a 0.6/0.13 um PMOS over the two series 0.15/0.13 um NMOS of ``level_sense``, so its input takes less than half the charge of the drawn inverter. The buffer's first inverter is small and skewed low, so it loads the first stage lightly and takes its rising output early. The output inverter drives a few tens of fF. There are three inversions from A to Y, so Y rises when A falls below the trip, as in ``level_sense``. The reset variant adds a 1/0.13 um NMOS from Y to VSS, gated by PRE, which holds Y low between reads.
+The cells ``level_sense_buffered`` and ``level_sense_buffered_reset`` sense a replica bitline with a small first stage and a buffer of two inverters. The first stage is a 0.6/0.13 um PMOS over the two series 0.15/0.13 um NMOS of ``level_sense``, so its input takes about half the charge of the drawn inverter down to its own trip. The buffer's first inverter is small and skewed low, so it loads the first stage lightly and takes its rising output early. The output inverter drives a few tens of fF. There are three inversions from A to Y, so Y rises when A falls below the trip, as in ``level_sense``. The reset variant adds a 1/0.13 um NMOS from Y to VSS, gated by PRE, which holds Y low between reads.
 
 Both cells are 4.59 x 5.595 um and are drawn for the column of the weak-read cell like ``level_sense``. A arrives on Metal2 at x 0.155 to 0.355 um under the replica bitline, the top edge mirrors the bottom edge of a column, and the VDD rail with its N tap lies along the bottom edge. The column's supply straps run through the cell on Metal2, Y leaves on Metal2 at the bottom edge, and PRE runs across the cell on Metal3. The ports are A, Y, VDD and VSS, and PRE last in the reset variant.
 

@@ -1098,7 +1098,7 @@ The buffered level sense (sense amplifier datasheet, section 11) has a first sta
      - 194
      - 98
 
-The input takes 0.43 of the first round's charge but 1.78 fF, not the 1 fF of the plan, because the wiring of A inside the cell adds 0.5 fF to the 1.28 fF of the schematic netlist. The trip is 0.09 V lower at tt, which lengthens the swing of every line alike, and the cell's own delay doubles. The DC trip of the schematic netlist equals the extracted one within 0.1 mV at every corner, which is the second method for the trip. A first stage with a 0.70 V trip needs a 1.0 um PMOS over three series NMOS, about 2.1 fF (sense amplifier datasheet, section 11). The first round's input reads 4.1 fF here against the 5.4 fF of design review R14, whose run is not in the project, so the two methods could not be compared.
+The input takes 0.43 of the first round's effective capacitance but 1.78 fF, not the 1 fF of the plan, because the wiring of A inside the cell adds 0.5 fF to the 1.28 fF of the schematic netlist. The trip is 0.09 V lower at tt, which lengthens the swing of every line alike, and the cell's own delay doubles. The DC trip of the schematic netlist equals the extracted one within 0.1 mV at every corner, which is the second method for the trip. A first stage with a 0.70 V trip needs a 1.0 um PMOS over three series NMOS, about 2.1 fF (sense amplifier datasheet, section 11). The first round's input reads 4.1 fF here against the 5.4 fF of design review R14, whose run is not in the project, so the two methods could not be compared.
 
 19. Charge of the lines
 =======================
