@@ -301,7 +301,7 @@ The hand value omits the Metal1 pad of the bitline contact and the coupling to t
 8. Replica lines of the second study round
 ==========================================
 
-The second round of the read timing study starts every replica line at the line, by the release of its precharge or by the fall of a foot line, and weighs the charge of each part of a half line against the CONV line. Its cells are drawn at the weak-read pitch and listed in the following table.
+The second round of the read timing study starts every replica line at the line, by the release of its precharge or by the fall of a foot line, and weighs the charge of each part of a half line against the CONV line. Its cells are drawn at the weak-read pitch and listed in the following table, with the sizes that ``python3 -m eritrack build`` prints.
 
 .. list-table::
    :header-rows: 1

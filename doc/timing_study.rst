@@ -1103,7 +1103,7 @@ The input takes 0.43 of the first round's effective capacitance but 1.78 fF, not
 19. Charge of the lines
 =======================
 
-The charge of each line is taken by the charge method of the data column, on a scale to suit the swing. The precharge is released, the replica cells stay off (RWL low, or FOOT at VDD with RWL at the read level), a known 10 uA current is drawn from the line, and C = I dt / dV over the 0.40 V from 50 mV to 450 mV under VDD. ``benches/study/line_charge.sp`` takes every line with its level sense at each corner, and ``benches/study/line_charge_one.sp`` and ``line_charge_foot.sp`` take one extracted line alone. The hand sum of ``eritrack.charge`` reads the extracted netlist of a line and adds its wiring (every capacitor on RBL), the junction of every drain on RBL from the kit's JUNCAP2 parameters over the same swing, and the gate overlap from the kit's overlap length and oxide. The parts at tt are given in the following table, in fF, with the charge method on the line alone and with its level sense.
+The charge of each line is taken by the charge method of the data column, on a scale to suit the swing. The precharge is released, the replica cells stay off (RWL low, or FOOT at VDD with RWL at the read level), a known 10 uA current is drawn from the line, and C = I dt / dV over the 0.40 V from 50 mV to 450 mV under VDD. ``benches/study/line_charge.sp`` takes every line with its level sense at each corner, and ``benches/study/line_charge_one.sp`` and ``line_charge_foot.sp`` take one extracted line alone. The hand sum of ``eritrack.charge`` reads the extracted netlist of a line and adds its wiring (every capacitor on RBL), the junction of every drain on RBL from the kit's JUNCAP2 parameters over the same swing, and the gate overlap from the kit's overlap length and oxide. The parts at tt are given in the following table, in fF, with the charge method on the line alone and with its level sense. ``benches/study/line_parts.py`` prints all but the last column, which is ``line_charge.sp`` at tt, and the replica, dummy and precharge columns are the devices whose gate is on RWL, VSS and RPRE_B.
 
 .. list-table::
    :header-rows: 1

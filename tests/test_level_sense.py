@@ -10,7 +10,7 @@ import pytest
 from eritrack import bench, netlist
 from eritrack.catalog import CELLS
 from eritrack.cell import CellError
-from eritrack.primitives.bitcell import LONG, MINIMUM, WEAK_READ, frame
+from eritrack.primitives.bitcell import LONG, MINIMUM, WEAK_READ, Sizes, frame
 from eritrack.primitives.level_sense import level_sense, level_sense_buffered
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -106,6 +106,13 @@ def test_buffered_is_pitch_matched_with_the_input_under_the_bitline():
     assert straps == {("VDD", 1895, 2095), ("VSS", 2495, 2695)}
     assert [pin.layer for pin in cell.pins if pin.net == "Y"] == ["Metal2"]
     assert all(x0 >= 0 and x1 <= cell.width for x0, _, x1, _ in cell.shapes["NWell"])
+
+
+def test_buffered_needs_the_weak_read_pitch():
+    # the weak-read pitch of 4590 nm is exactly what the row of devices and its wells need
+    level_sense_buffered("lsb", Sizes(w_ax=200, l_ax=800, l_pu=200))
+    with pytest.raises(CellError, match="under the 4590 nm"):
+        level_sense_buffered("lsb", Sizes(w_ax=200, l_ax=795, l_pu=200))
 
 
 def test_buffered_reset_adds_only_its_device_and_pre():

@@ -5,14 +5,16 @@
 
 Row 0 sits at the bottom, odd rows are mirrored about x, and the precharge
 abuts the top row.  The CONV column puts its replica cells next to the
-bottom end, where the replica control line enters.
+bottom end, where the replica control line enters.  A replica line tied to
+a foot line stacks its foot driver under row 0, so the rows then sit on the
+manufacturing grid rather than the row pitch.
 """
 
 from .. import tech
+from ..cell import CellError
 from ..primitives.bitcell import MINIMUM, bitcell, dummy_cell, replica_cell, replica_cell_fingered
 from ..primitives.foot_driver import foot_driver
 from ..primitives.precharge import precharge, rbl_precharge
-from ..cell import CellError
 from ..tiler import Tiler
 
 ROWS = 16

@@ -23,6 +23,12 @@ NWELL_Y = 700
 INSET = 210                     # bitline contacts inside the Metal2 bitlines, for NW.c at the cell edge
 
 
+def top_edge(top):
+    """N tap height and cell height above PMOS whose Activ ends at top."""
+    ntap_y = max(top + tech.PSD_I + tech.PSD_D1, top + tech.ACT_B)
+    return ntap_y, ntap_y + 540
+
+
 def supplies(cell, f, ntap_y):
     """The bitcell's VSS edge along the bottom, the VDD rail and N tap at the top, the well and the straps."""
     w, height, c = cell.width, cell.height, f.centre
@@ -43,9 +49,7 @@ def supplies(cell, f, ntap_y):
 def precharge(name="precharge", sizes=MINIMUM, w_precharge=W_PRECHARGE, w_equalize=W_EQUALIZE):
     f = frame(sizes)
     c, bl, blb, w = f.centre, f.bl_x, f.blb_x, f.width
-    top = PRECHARGE_Y + max(w_precharge, 300)
-    ntap_y = max(top + tech.PSD_I + tech.PSD_D1, top + tech.ACT_B)
-    height = ntap_y + 540
+    ntap_y, height = top_edge(PRECHARGE_Y + max(w_precharge, 300))
     cell = Cell(name, ["BL", "BLB", "PRE_B", "VDD", "VSS"], width=w, height=height, feedthrough=("VSS",),
                 doc=f"bitline precharge, {w_precharge / 1000:g} um precharge and {w_equalize / 1000:g} um "
                     f"equalize devices, pitch of the bitcell with {describe(sizes)}")
@@ -132,9 +136,7 @@ def rbl_precharge(name="rbl_precharge", sizes=WEAK_READ, width=600):
     f = frame(sizes)
     c, bl, blb, w = f.centre, f.bl_x, f.blb_x, f.width
     band = max(half_width, 300)
-    top = RBL_PMOS_Y + band
-    ntap_y = max(top + tech.PSD_I + tech.PSD_D1, top + tech.ACT_B)
-    height = ntap_y + 540
+    ntap_y, height = top_edge(RBL_PMOS_Y + band)
     cell = Cell(name, ["BL", "BLB", "PRE_B", "VDD", "VSS"], width=w, height=height, feedthrough=("VSS",),
                 doc=f"replica-line precharge, {width / 1000:g} um in two fingers and 0.3 um on BLB, "
                     f"pitch of the bitcell with {describe(sizes)}")
