@@ -13,7 +13,7 @@ The project runs from the repository root. `make` installs the Python packages o
 | `make` | the main job: installs missing Python packages, then writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell |
 | `make test` | passes the tests: pytest, then the sign-off, which must end in SIGNOFF PASS or SIGNOFF OPEN |
 
-`python3 -m eritrack list` names the cells, and `python3 -m eritrack build CELL` writes one of them. `benches/study/run_study.sh BENCH` runs a study deck at the seven corners through `signoff sim`, and `benches/study/summary.py` sums up its runs.
+`python3 -m eritrack list` names the cells, and `python3 -m eritrack build CELL` writes one of them. `benches/study/run_study.sh BENCH` runs a study deck at the seven corners through `signoff sim`, and `benches/study/summary.py` sums up its runs. `benches/study/line_parts.py` prints the charge of each replica line by parts at tt.
 
 ## 2. Sign-off
 
