@@ -143,7 +143,7 @@ The reviewer found the following sound. The precharge held through the control-l
 4. Findings of the timer-control revision
 =========================================
 
-The plan's review added R12 to R16 when the timer control was revised (lines started at the line, control lines raised ahead, a small level sense and one trim). The table below gives what covers each finding now. The second round of the read timing study is in two parts, the replica lines (sections 15 to 20 of the study) and the timers, and only the first part is built.
+The plan's review added R12 to R16 when the timer control was revised (lines started at the line, control lines raised ahead, a small level sense and one trim). The table below gives what covers each finding now. The second round of the read timing study is in two parts, the replica lines (sections 15 to 20 of the study) and the timers (sections 21 to 29), and both have been run.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ The plan's review added R12 to R16 when the timer control was revised (lines sta
      - Control lines inside the cascade and wide replica drains left T at 0.64 of the CONV delay.
      - high
      - Lines started at the line, the lower half released by the upper level sense, and a half line of about half the CONV charge.
-     - In part. The charge of every line at the seven corners (read timing study, section 19, ``benches/study/line_charge.sp``): the half line carries 0.76 to 0.97 of the CONV line with its level sense, not 0.6. The timers, T over the unit and the ratio at one trim are the next part of the second round.
+     - The charge of every line at the seven corners (read timing study, section 19, ``benches/study/line_charge.sp``): the half line carries 0.76 to 0.97 of the CONV line with its level sense, not 0.6. The timers started at the line on the drawn cells (study, sections 21 to 25, ``benches/study/timers_line.sp`` with 40 samples at each corner): T is 0.97 to 1.06 of the CONV delay from the start edge, T over the unit 8.25 to 10.18, the ratio 1.47 to 1.64 at one trim of 14 units, the sigma ratio 1.73 at tt, no line over 1.355 V and a worst sag of 57.2 mV. The finding stands: the mean row stays out of reach. ``tests/test_study_benches.py`` keeps the deck running at tt.
    * - R13
      - A shorter access at the data width cannot give m = 3.
      - high
@@ -173,9 +173,9 @@ The plan's review added R12 to R16 when the timer control was revised (lines sta
      - One trim cannot serve both the mean row and the trimmed-TMC catch.
      - high
      - The trim is set by the mean row within 2k - 2, and the fault is previewed at that trim.
-     - Not built yet. The timers of the second study round.
+     - The fault previews of the timing study (section 26) at the trim of 14 units: a backward path of one unit a forward unit at tt_hot, with 40 samples (``signoff sim signoff/eritrack.toml timers_line --corner tt_hot --at level=0.5097 --at chain=2 --samples 40``). The trim lies above k, so the faulty copy fires at its floor and keeps 0.60 of the clean mean split (115.3 against 192.9 mV), 91.4 mV as the mean minus 3 sigma, so it passes the bl_diff row. The clean worst corner is at 149.6 mV, far above 60 mV, so the fault is a listed miss with this analysis.
    * - R16
      - The shrunk-input fault cannot fail the sigma row.
      - high
      - The fault stays aimed at the sigma row as a listed miss and is aimed at the offset mean row, which catches it.
-     - The faults sa_input_shrunk (listed in ``signoff/pending``) and sa_input_shrunk_mean (caught) of ``signoff run signoff/eritrack.toml``.
+     - The faults sa_input_shrunk (listed in ``signoff/pending``) and sa_input_shrunk_mean (caught) of ``signoff run signoff/eritrack.toml``, which every CI run makes.

@@ -5,7 +5,7 @@ Eritrack read timing study
 1. Design point
 ===============
 
-The study picks a weak-read data cell, a lowered read word-line level from a drawn generator, and the replica, level-sense and TMC sizes that steps 3 and 4 draw. It measures every stage of the CONV and DCCRBD timers at netlist level on the extracted columns, at the seven corners of the specification. The chosen point is given in the following table. Sizes are W/L in um.
+The study picks a weak-read data cell, a lowered read word-line level from a drawn generator, and the replica, level-sense and TMC sizes that steps 3 and 4 draw. It measures every stage of the CONV and DCCRBD timers at netlist level on the extracted columns, at the seven corners of the specification. The first round's point is given in the following table. Sizes are W/L in um. The second round (sections 15 to 29) replaces its replica lines, start, level sense, TMC and trim with the point of section 24.
 
 .. list-table::
    :header-rows: 1
@@ -845,6 +845,8 @@ Every corner differs by more than 10 %, and by nearly the same factor, for three
 
 The ratio holds within 0.05 over the corners, so the multiplication and the count keep their form, and only the time scale changes. The study's T of 327 ps at tt is 3.9 units in place against 5.2 in section 6, still above the 3.5 units that the plan asks for, and the untrimmed output of the DCCRBD grows with the unit. The clock-to-data-out estimate of section 8, which counts several stages as one unit of 62 ps, is left as it stands. A shorter forward link needs the forward path on a row of its own, which was not drawn.
 
+Since the drawn ``tmc_unit`` took the name of the study's unit, ``signoff sim`` runs the extracted cell wherever a study deck instantiates ``tmc_unit``, and the study's capture NAND of ``tmc_parts.sp`` is now named ``nand2_capture`` so that the decks still run beside the drawn cell of the same name. The first round's TMC figures (sections 6 and 7) were made before that. Rerun at tt through ``signoff sim``, ``tmc.sp`` gives 72.7 ps forward and 74.7 ps backward (62.2 and 62.5 ps in section 6, which a plain ngspice run of the study netlist still gives), and ``timers.sp`` gives a CONV delay of 606 ps, T of 331 ps, a capture count of 6, 1948 ps at trim 0 and a ratio of 1.70 at trim 12 (section 7: 609 ps, 327 ps, 7, 1887 ps and 1.85). The first round's tables are left as they were run.
+
 14. What was not run
 ====================
 
@@ -1295,13 +1297,464 @@ The fingers do not pay at this access length. Sharing a bitline contact saves ab
 
 By arithmetic on the tt parts above (not run), the foot2 half without its two dummy rows would carry about 9.5 fF with its level sense, 0.68 of the foot2 CONV line. That half line, and a replica cell at m = 3 whose wide access is tied to a foot, are left to the next part of the second round with the timers, since a half line of six rows changes the plan's 8-cell halves.
 
-20. What the second round has not run yet
-=========================================
+20. What the first part of the second round did not run
+=======================================================
 
-The following were not run in this part of the second round.
+The following were not run in the first part of the second round, the replica lines. The timers follow in section 21.
 
-- The timers themselves with these lines, the start edge, the TMC and the trim (the next part of the second round), so no figure of this part is a delay.
-- Mismatch of any of these benches, and their crossings.
+- Mismatch of the line benches, and their crossings.
 - A foot cell with the first round's wide access, and half lines without their dummy rows.
 - The charge of the foot line itself and the load of START on the foot driver.
 - Abutment of the buffered level sense under a column, beyond the drc of the single cell.
+
+21. Second round: timers started at the line
+============================================
+
+``benches/study/timers_line.sp`` holds the CONV and DCCRBD timers of the revised plan on the drawn, extracted cells, beside the read column, with the parts that are not drawn yet built from the project's logic cells in ``benches/study/line_timer_parts.sp``. The clock passes an ``inv_x2`` and an ``inv_x8``. The first inverter raises the three replica control lines to the read level through their drivers (an ``inv_x2`` on a 2/0.13 um NMOS pull-up from the read level, gate at VDD, and a 0.5/0.13 um pull-down) and holds the reset of SAE_i. The second enables the row decoder, a ``nand3_x1`` on two predecoded lines of ``nand2_x1`` and ``inv_x1`` with the enable inputs of fifteen more row gates on its line, and releases the data precharge. The decoded edge drives the word-line driver (the same driver as the control lines, with the gates of fifteen more cells on its line) and, through an ``inv_x4``, the start edge. The start edge frees the CONV line and the upper half and enters the TMC. The upper level sense starts the lower half directly, and the lower level sense, ``level_sense_buffered_reset``, gives SAE_i. The read column is ``column16_wr`` with one idle ``sense_amp`` and two write-driver drains on its bitlines. Every run starts from ``uic`` with the clock edge at 400 ps and stops once the untrimmed DCCRBD output has fired, and a TMC that never fires reads the stop time of 8 ns at every trim.
+
+The deck's parameters are given in the following table. The default values are the point chosen in section 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - Parameter
+     - Values
+     - Default
+   * - ``level``
+     - read level, the generator's settled level at each corner (``run_study.sh``)
+     - 0.548 V
+   * - ``foot``
+     - 0 starts the lines by the release of their precharge (``*_f2``, ``*_f3``), 1 by the fall of a foot line (``*_foot2``, ``*_foot3``), with the precharge released on the same edge
+     - 0
+   * - ``m``
+     - 2 or 3 fingers a replica cell
+     - 2
+   * - ``chain``
+     - 0 the drawn one-row ``tmc`` (12 forward units), 1 a string of 16 forward units of the extracted ``tmc_unit`` with no wiring between them, 2 the same string with one backward unit a forward unit (section 26)
+     - 1
+   * - ``buffer``
+     - 1 puts an ``inv_x2`` and an ``inv_x8`` between SAE_i and the TMC, and a copy of them between the start edge and the TMC into the SAE_I inputs of 36 units, 0 drives the TMC from SAE_i and the start edge directly
+     - 0
+   * - ``offset``
+     - start offset before the TMC: 0 none, 1 to 3 a pair of ``inv_x1``, ``inv_x2`` or ``inv_x4``, 4 a ``nand2_x1`` and an ``inv_x1``, 5 a pair of ``inv_x1`` whose middle node also drives an ``inv_x2``
+     - 5
+
+The deck prints, from the clock edge at half VDD, the word line at half its level, the start edge, the CONV sense enable and its delay from the word line, and from the start edge the upper level sense and SAE_i (T). It prints the interval that the TMC sees, the capture count, the unit in place (between the first and the last captured node) and the interval over the unit. At each start-depth trim d from 0 to 2N - 2 it prints the DCCRBD output, its ratio to the CONV delay from the clock and from the word line, and the split of the read column at it. It also prints each line's first 100 mV after its start, the line's level when its level sense fires, and the peak and the sag before its start of every replica line. ``benches/study/timer_summary.py`` sums up the runs of every corner at one trim, 2k - 2 at the lowest capture count of every corner and sample unless it is given.
+
+The sae_mean_ratio row takes the DCCRBD delay over the CONV delay as the read bench will print them, from the clock edge (the sae_ps figures of the specification are clock to sense enable). The same ratio from the word line, which leaves out the clock buffer and the decoder, is printed beside it and is 0.15 to 0.3 higher.
+
+22. Start by precharge release or by foot line
+==============================================
+
+Both starts of the plan were run on the drawn lines at m = 2, with the drawn one-row TMC, the SAE_i buffer and its copy, and no start offset (``benches/study/run_study.sh timers_line --at foot=F --at chain=0 --at buffer=1 --at offset=0``, nominal at each corner). The figures are given in the following table. The first 100 mV is the time from the start edge until the line is 100 mV under VDD, and the fire level is the line's level when its level sense crosses half VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11 11
+
+   * - Corner
+     - CONV from word line, release / foot (ps)
+     - T, release / foot (ps)
+     - CONV first 100 mV, release / foot (ps)
+     - Upper first 100 mV, release / foot (ps)
+     - Fire level, CONV / upper (V)
+     - Capture count, release / foot
+     - Peak, release / foot (V)
+     - Sag, release, CONV / upper / lower (mV)
+   * - tt
+     - 732 / 938
+     - 652 / 870
+     - 65 / 211
+     - 28 / 121
+     - 0.43 / 0.20
+     - 8 / 11
+     - 1.227 / 1.245
+     - 40.2 / 39.4 / 24.5
+   * - tt_cold
+     - 656 / 863
+     - 630 / 886
+     - 55 / 203
+     - 30 / 124
+     - 0.38 / 0.17
+     - 8 / 11
+     - 1.224 / 1.243
+     - 41.7 / 33.3 / 30.5
+   * - tt_hot
+     - 818 / 1031
+     - 699 / 895
+     - 86 / 234
+     - 33 / 127
+     - 0.49 / 0.27
+     - 9 / 11
+     - 1.230 / 1.245
+     - 35.2 / 37.8 / 18.0
+   * - ss_hot
+     - 1371 / 1705
+     - 1216 / 1573
+     - 156 / 394
+     - 72 / 211
+     - 0.38 / 0.20
+     - 9 / 12
+     - 1.101 / 1.118
+     - 27.8 / 22.9 / 14.8
+   * - ff_cold
+     - 442 / 579
+     - 391 / 526
+     - 34 / 128
+     - 12 / 75
+     - 0.49 / 0.23
+     - 8 / 10
+     - 1.353 / 1.369
+     - 48.8 / 55.4 / 28.0
+   * - sf
+     - 697 / 903
+     - 669 / 924
+     - 76 / 225
+     - 42 / 132
+     - 0.46 / 0.25
+     - 9 / 11
+     - 1.223 / 1.241
+     - 31.1 / 21.1 / 20.4
+   * - fs
+     - 792 / 1002
+     - 671 / 862
+     - 64 / 208
+     - 20 / 114
+     - 0.40 / 0.17
+     - 8 / 10
+     - 1.231 / 1.247
+     - 44.0 / 53.3 / 25.1
+
+A replica cell tied to a foot line conducts only once FOOT has fallen under the read level less a threshold, so every foot-started line waits for most of the foot's fall. The CONV line then takes 128 to 394 ps for its first 100 mV against 34 to 156 ps after a release, and the halves 75 to 211 ps against 12 to 72 ps. T is 862 to 1573 ps with the foot against 391 to 1216 ps with the release, and the foot-started CONV delay lies at 938 ps from the word line at tt, over the plan's window of 650 to 800 ps. The foot lines carry less charge (section 19), which does not make up for the wait. The lines are therefore started by the release of their precharge. The released lines sag 15 to 55 mV before their start at the nominal points, and the lower half less than the others, since its control line has risen with the others but its release comes a half-line later and its precharge holds it meanwhile. The foot lines stand 13 to 29 mV over VDD at their start, since the control line's push is held by a 0.6 um precharge only, and peak at 1.369 V (ff_cold). No line exceeds 1.5 V.
+
+The level senses fire well under their DC trip (section 18). The CONV level sense fires with its line at 0.38 to 0.50 V, and the half-line level senses, on a steeper ramp, at 0.16 to 0.27 V, so each level sense adds about a third of the swing to its line's time. ``benches/study/level_sense_ramp.sp`` gives the same at tt for a line falling at 1 and 4 V/ns: the drawn cell fires at 0.405 V and 0.072 V, and a first stage of a 2 um PMOS over one 0.15 um NMOS fires at 0.503 V and 0.232 V. The wider first stage adds about 1.6 fF of gate to each line by hand (not run), about the charge it would save on the halves, and was not taken.
+
+23. TMC unit and the fixed part of the output
+=============================================
+
+The drawn one-row ``tmc`` gives a unit of 82.5 to 88.3 ps in place at the nominal points of section 22 (56.1 and 135.2 ps at ff_cold and ss_hot), and the string of extracted units 71.0 to 74.7 ps (47.7 and 117.2 ps at ff_cold and ss_hot, means of the Monte Carlo runs of section 24). The string stands in for a TMC in two rows with short links, and the point needs its unit, since the drawn one-row TMC lengthens every unit of the output by about 17 %. The string has 16 forward units, because at ss_hot its samples capture up to 11 and the drawn TMC has 12.
+
+The SAE_i buffer and its copy into the SAE_I inputs of 36 units took 129 to 304 ps and 101 to 243 ps (section 22's runs). The buffer's delay appears once in the output, since T is taken between the two buffers' outputs. Without the buffers the lower level sense drives the SAE_I inputs of the 48 units of the string directly. T then grows from 652 to 750 ps at tt, so the output gains about 90 ps at tt, and the point takes no buffer. The capture, injection and output gates of the TMC stay as drawn. At the point of section 24 the untrimmed output follows SAE_I by 2k units and 3.9 to 4.2 units more (the TMC bench's out_excess, 2.7 units at tt with sharp edges). With a trim above 2k the backward nodes over the front fall as SAE_I arrives, and the output fires at its floor, 155 ps (ff_cold) to 401 ps (ss_hot) after SAE_I, 246 ps at tt. At the floor the ratio is 1.18 to 1.30 on the means of the corners, so no trim brings the DCCRBD under 1.2 at tt_cold, ff_cold or sf, even one that takes off the whole backward path.
+
+The deck takes the output at trim d from the backward node d units before the end, plus the output gate, as the drawn TMC's trim does (logic cells and TMC datasheet, section 1). As a second method for the unit and the trim, the TMC bench's chains of extracted units (datasheet, section 4) give 72.7 ps forward and 74.7 ps backward at tt, and the 40 samples at tt give 72.0 ps forward in place and 74.3 ps a unit of trim (the output at trim 0 less that at trim 14, over 14).
+
+24. Chosen point, offset and trim
+=================================
+
+The point chosen for the timer blocks of step 4 is given in the following table. It is the best of the attempts of section 25, and it does not meet the mean row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Item
+     - Choice
+     - Cells
+   * - Read level
+     - the generator's level at each corner (548 mV at tt), unchanged
+     - ``read_level``
+   * - Lines and m
+     - replica cells of two 0.20/0.80 um fingers (m = 2.11 to 2.17), CONV with 2 and each half with 6
+     - ``column16_conv_wr_f2``, ``rbl_half_wr_f2``
+   * - Start
+     - release of the replica precharge (0.6 um CONV, 2.0 um half) by the start edge, the lower half by the upper level sense
+     - study netlist (``inv_x4`` on the decoded edge)
+   * - Level sense
+     - ``level_sense_buffered``, with the reset on SAE_i
+     - ``level_sense_buffered``, ``level_sense_buffered_reset``
+   * - SAE_i and START buffers
+     - none, SAE_i and the start edge drive the TMC directly
+     -
+   * - TMC
+     - 16 forward and 32 backward units of ``tmc_unit`` with short links, 72 ps a unit at tt
+     - to be drawn in two rows (step 4)
+   * - Start offset
+     - a pair of ``inv_x1`` whose middle node also drives an ``inv_x2``
+     - study netlist
+   * - Start-depth trim d
+     - 14 units, 2k - 2 at the lowest capture count of 8 (ff_cold)
+     - compiler parameter
+
+The start offset was chosen at tt, where the interval over the unit plus the TMC's own half-unit offset should lie in the middle of a unit. The nominal runs at tt (``signoff sim signoff/eritrack.toml timers_line --corner tt --at level=0.548 --at offset=N``) are given in the following table. A pair of inverters moves the interval by about one unit, which leaves T near a unit edge, and the pair with a gate load on its middle node puts it mid-unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Interval (ps)
+     - Interval over the unit
+     - Capture count
+   * - none
+     - 749.4
+     - 10.25
+     - 11
+   * - ``inv_x1`` pair
+     - 679.3
+     - 9.34
+     - 10
+   * - ``inv_x2`` pair
+     - 688.6
+     - 9.55
+     - 10
+   * - ``inv_x4`` pair
+     - 686.8
+     - 9.53
+     - 10
+   * - ``nand2_x1`` and ``inv_x1``
+     - 674.6
+     - 9.19
+     - 10
+   * - ``inv_x1`` pair, ``inv_x2`` load
+     - 648.0
+     - 9.01
+     - 9
+
+The chosen point was run with 40 samples at each corner, seeds 1 to 40 (``benches/study/run_study.sh timers_line --samples 40``), and summed up by ``benches/study/timer_summary.py``, which set the trim at 14 units from the lowest capture count of 8 at ff_cold. The figures are given in the following table. Delays are means over the samples, from the clock edge unless the column says otherwise. The ratio is the mean of the per-sample ratio, with the least and greatest sample, and the splits of the read column are the mean minus 3 sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 9 9 7 8 10 12 8 8 8 7 7
+
+   * - Corner
+     - CONV from word line (ps)
+     - CONV, mean / sigma (ps)
+     - T, mean / sigma (ps)
+     - Unit (ps)
+     - T over the unit
+     - Capture counts (samples)
+     - Ratio at trim 14, mean [least, greatest]
+     - Ratio from the word line
+     - Split at CONV SAE (mV)
+     - Split at DCCRBD SAE (mV)
+     - Worst peak (V)
+     - Worst sag (mV)
+   * - tt
+     - 725
+     - 1056 / 22.1
+     - 750 / 9.4
+     - 72.0
+     - 9.01
+     - 9 (39), 10 (1)
+     - 1.534 [1.448, 1.701]
+     - 1.777
+     - 76.7
+     - 171.9
+     - 1.229
+     - 43.6
+   * - tt_cold
+     - 650
+     - 979 / 21.5
+     - 717 / 11.0
+     - 71.0
+     - 8.69
+     - 9 (40)
+     - 1.604 [1.524, 1.683]
+     - 1.911
+     - 73.1
+     - 186.6
+     - 1.225
+     - 46.6
+   * - tt_hot
+     - 813
+     - 1154 / 22.3
+     - 809 / 9.2
+     - 74.7
+     - 9.43
+     - 9 (19), 10 (21)
+     - 1.534 [1.388, 1.649]
+     - 1.759
+     - 70.0
+     - 149.6
+     - 1.232
+     - 39.3
+   * - ss_hot
+     - 1360
+     - 1900 / 44.4
+     - 1360 / 19.7
+     - 117.2
+     - 10.18
+     - 10 (21), 11 (19)
+     - 1.644 [1.492, 1.774]
+     - 1.901
+     - 69.5
+     - 165.8
+     - 1.102
+     - 31.1
+   * - ff_cold
+     - 438
+     - 658 / 12.5
+     - 459 / 5.2
+     - 47.7
+     - 8.25
+     - 8 (26), 9 (14)
+     - 1.468 [1.335, 1.617]
+     - 1.704
+     - 83.9
+     - 170.3
+     - 1.355
+     - 57.2
+   * - sf
+     - 691
+     - 1035 / 20.8
+     - 751 / 11.2
+     - 71.4
+     - 9.05
+     - 9 (23), 10 (17)
+     - 1.624 [1.489, 1.754]
+     - 1.936
+     - 67.3
+     - 168.9
+     - 1.224
+     - 34.9
+   * - fs
+     - 786
+     - 1107 / 24.9
+     - 786 / 9.6
+     - 73.8
+     - 9.31
+     - 9 (24), 10 (16)
+     - 1.550 [1.409, 1.695]
+     - 1.776
+     - 79.2
+     - 176.2
+     - 1.233
+     - 55.4
+
+The DCCRBD output lies at 1.47 to 1.64 times the CONV delay on the means, against the row's 0.8 to 1.2. T is as long as the CONV delay from the start edge (0.97 to 1.06 of it on the means), because each half with its level sense takes 0.41 to 0.49 of the CONV line with its level sense. The line parts of a half are about 0.28 of the CONV line's (0.84 of its charge at three times its current), and each level sense adds its lag on top, once to CONV and twice to T. At a trim of 2k - 2 the output is SAE_I plus two units plus the TMC's gates, so the ratio cannot come under about the floor of section 23 plus two units, and the corners whose count lies above the lowest add two units for each count.
+
+The sigma ratio at tt is 1.73 (DCCRBD sigma 38.1 ps at trim 14 over CONV sigma 22.1 ps), with 39 samples at 9 units and one at 10. Among the 39 samples of count 9 it is 1.37. T alone has a sigma of 9.4 ps, 0.42 of the CONV sigma, so the spread comes from the TMC. Among those samples the output at trim 14 follows SAE_I by 536 to 664 ps (sigma 22.6 ps), and the later outputs are those whose interval lies nearer the next unit edge (8.8 to 9.3 units), so the capture resolves more slowly the nearer the front is to an edge, as the logic cells and TMC datasheet (section 4) found within a few ps of an edge. The sample at count 10 had an interval of 9.01 units: its ninth capture node fell 16.5 ps after SAE_I crossed half VDD and its tenth node still fell, 107 ps after SAE_I. SAE_I rises from the level sense into the inputs of 48 units with no buffer, and the capture is therefore not decided by the interval alone. The cause was not isolated by a run. At the other corners the samples split between two counts, except at tt_cold (all at 9, sigma ratio 0.91).
+
+With CONV selected the split at the sense enable is 67.3 mV (sf) to 83.9 mV (ff_cold) as the mean minus 3 sigma, inside the plan's band of 55 to 70 mV at the worst corner. With the DCCRBD selected it is 149.6 to 186.6 mV, since the DCCRBD fires late. No line exceeds 1.355 V (ff_cold). The worst sag before a start is 57.2 mV (ff_cold, the upper half), over the 50 mV of design review R12, and 55.4 mV at fs. At the nominal points the sag stays at or under 55.4 mV (section 22).
+
+25. Attempts at the mean row, second round
+==========================================
+
+The second round made three attempts at the sae_mean_ratio row, numbered on from the first round's three (section 9). Each is given in the following table with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 26 26
+
+   * - Attempt
+     - Point
+     - Result
+     - Run
+   * - 4
+     - The revised plan's point on the drawn cells. Lines of m = 2 started at the line by precharge release or foot line, the drawn one-row TMC of 12 units, the SAE_i buffer and its copy, no start offset.
+     - Release: 1.49 to 1.73 at trim 14 (2k - 2 at the lowest nominal count of 8), 2.59 to 2.85 untrimmed. Foot: 1.41 to 2.49 at trim 18, the CONV delay over the window at tt (938 ps), and all 12 units captured at ss_hot. Nominal runs.
+     - ``run_study.sh timers_line --at foot=F --at chain=0 --at buffer=1 --at offset=0`` (section 22)
+   * - 5
+     - The fixed part cut. Release, m = 2, a string of 16 extracted units (72 ps), no buffers, a start offset that centres T in its unit at tt, one trim from 40 samples at every corner.
+     - 1.47 (ff_cold) to 1.64 (ss_hot) at trim 14, 40 samples a corner. Sigma ratio 1.73 at tt.
+     - ``run_study.sh timers_line --samples 40`` (section 24)
+   * - 6
+     - The levers of the window on attempt 5: a lower read level at tt, and m = 3 at every corner.
+     - Level: at 0.530 V the CONV delay is 806 ps from the word line, at the top of the window, and the ratio 1.32 at that run's own 2k - 2 (trim 18), 1.59 at trim 14. At 0.515 V, 881 ps, over the window, 1.28 and 1.65. m = 3: the CONV delay is 564 ps from the word line at tt, under the window, and the ratio 1.59 to 1.82 at trim 14. Nominal runs.
+     - ``signoff sim signoff/eritrack.toml timers_line --corner tt --at level=L`` for L of 0.530 and 0.515, ``run_study.sh timers_line --at m=3``
+
+The best figure is that of attempt 5, 1.47 to 1.64, and no lever within the window brings it under 1.2. A lower read level lengthens the lines against the gate delays, but the CONV delay reaches the top of the window at 0.530 V at tt, and the count grows with T, so at the one trim of every corner the ratio rises (1.59 at trim 14 against 1.53 at the chosen level). m = 3 shortens every line time against the level-sense lag and the TMC's gates, which raises the ratio. The analysis of section 24 sets the bound. At 16 rows T is as long as the CONV delay, since the two level senses of the cascade each add the lag that CONV pays once, and at the TMC's floor the output still lies 1.18 to 1.30 times the CONV delay. The row stays pending with the best figure of attempt 5.
+
+26. Fault previews
+==================
+
+Both read faults were previewed at the chosen point and its trim of 14 units, each with 40 samples at the one corner of its row where the clean margin is smallest.
+
+The replica count cut (three replica cells a half) was run at ss_hot, where the clean mean ratio is greatest (1.644), by ``benches/study/preview_cut.py ss_hot 0.5108 --samples 40``. The script draws ``rbl_half_wr_f2`` with three replica cells on a copy of the cells in ``build/preview`` and runs the same deck on that copy. T grows from 1360 ps to 1915 ps on the mean, the samples capture 14 to 16 units, and 8 samples fill all 16 forward units, never fire within the 8 ns run and read the stop time. The mean ratio at trim 14 is 2.80 against 1.64 clean, so the copy fails the mean row by far. The clean design fails the row too, so at this point the row does not tell the fault from the clean design, as in the first round (section 11).
+
+The backward path cut to one unit a forward unit was run at tt_hot, where the clean split at the DCCRBD sense enable is least (149.6 mV as the mean minus 3 sigma), with the string TMC of that form (``signoff sim signoff/eritrack.toml timers_line --corner tt_hot --at level=0.5097 --at chain=2 --samples 40``). Every sample captured 9 units but one (8), so the trim of 14 lies above k and the faulty copy fires at its floor, as design review R15 found. Its split is 115.3 mV on the mean against 192.9 mV clean, 0.60 of it, and 91.4 mV as the mean minus 3 sigma, so the copy passes the bl_diff row and the fault is not caught there. Its ratio is 1.13, inside the mean row's band, which the clean design misses. The clean worst corner lies at 149.6 mV, far above the 60 mV under which R15 expects a catch, so the fault stays a listed miss at this point with this analysis. The trim was set by the mean row and not by the fault.
+
+27. Clock to data-out
+=====================
+
+The clock-to-data-out time at tt with the DCCRBD selected is estimated from measured stages in the following table. The clock buffer, decoder and word-line driver are the stand-ins of ``line_timer_parts.sp`` in the timer runs (means of section 24). The stages after the sense enable come from ``benches/study/access_stages.sp`` at tt: an ``inv_x4`` and four ``inv_x8`` in parallel drive the SAE inputs of 16 drawn sense amplifiers with 50 mV at their inputs, the first amplifier's Q feeds a ``latch_x1`` open while SAE is high, and an ``inv_x2`` and an ``inv_x8`` drive the output. The TSEL mux is not modelled beyond an ``inv_x2`` load on each sense enable.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Stage
+     - Delay (ps)
+     - Run
+   * - Clock edge to the word line at half its level
+     - 330
+     - timers_line, mean of 40 samples
+   * - Word line to the DCCRBD sense enable at trim 14
+     - 1288
+     - timers_line, mean of 40 samples (1618 ps from the clock)
+   * - SAE buffer into 16 sense amplifiers
+     - 180
+     - access_stages
+   * - Sense amplifier, SAE to Q at 50 mV
+     - 264
+     - access_stages (265 ps in the sense amplifier datasheet, section 6)
+   * - Output latch, D to Q
+     - 129
+     - access_stages
+   * - Output driver
+     - 105
+     - access_stages
+   * - Total with the DCCRBD
+     - 2296
+     - against 1500, and 2182 with a sense amplifier of 150 ps
+   * - Total with CONV
+     - 1734
+     - CONV sense enable at 1056 ps from the clock, and 1620 with a sense amplifier of 150 ps
+
+The row fails with either timer at this point. Beside the DCCRBD's lateness, the stand-ins of the periphery take 744 ps (clock buffer, decoder and word-line driver 330 ps, SAE buffer 180 ps, latch and driver 234 ps) against the plan's 450 ps. Their sizes were not optimised here, and the periphery of step 5 is drawn against that budget.
+
+28. Margins of the second round
+===============================
+
+The predictions of the second round for each binding row and for the limits of the plan are given in the following table. They come from the runs of sections 24 to 27, on extracted cells with study stand-ins for the periphery, the TMC in two rows and the level source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - Row
+     - Limit
+     - Prediction
+     - State
+   * - bl_diff
+     - mean minus 3 sigma at least 50 mV
+     - 67.3 mV (sf) to 83.9 mV with CONV selected, 149.6 to 186.6 mV with the DCCRBD at trim 14
+     - Met on either timer by prediction, by 17 mV at the worst corner with CONV.
+   * - sae_mean_ratio
+     - 0.8 to 1.2
+     - 1.47 (ff_cold) to 1.64 (ss_hot) at trim 14, 40 samples a corner
+     - Out of reach after three attempts of this round (section 25).
+   * - sigma_ratio (goal)
+     - at most 0.65
+     - 1.73 at tt, 1.37 over the 39 samples of one count, T alone 0.42
+     - Unmet at this point, by the TMC's capture spread (section 24).
+   * - clk_to_dout
+     - at most 1.5 ns at tt
+     - 2.30 ns with the DCCRBD and 1.73 ns with CONV, from measured stages
+     - Unmet at this point (section 27).
+   * - Replica line peak
+     - under 1.5 V on every node
+     - 1.355 V at ff_cold
+     - Met with 145 mV.
+   * - Sag before the start
+     - within 50 mV of VDD (design review R12)
+     - 57.2 mV at ff_cold and 55.4 mV at fs in the worst sample, 55.4 mV at the nominal points
+     - Missed by 7 mV. The precharge widths were set at tt for equal sag (section 17).
+   * - read_level_band
+     - 500 to 600 mV
+     - the generator's own level, unchanged
+     - The band rows stand as they are.
+
+29. What the second round did not run
+=====================================
+
+The following were not run in the second round.
+
+- The timer deck at the crossings of the specification's corners, and at the 0.9 V stretch point.
+- The drawn generator in the timer deck. The deck takes an ideal source at the generator's settled level of each corner, so its droop under the drivers, its rise and its level sigma of 7.4 mV are not in the timer figures.
+- Back-to-back reads. The SAE_i reset is in the deck but a second read was not run.
+- The TSEL mux, and the SAE line of the macro in the timer deck (the stages after the sense enable were run apart, section 27).
+- The TMC in two rows. The string of units has no wiring between units, and its SAE_I reaches the inputs of all 48 units. A SAE_I that reaches only the forward capture inputs, with a buffer or a sharper edge, was not run, so the cause of the capture spread of section 24 was not isolated.
+- A half line of six rows with no dummy cells, estimated at 0.68 of the CONV charge (section 19), because it changes the plan's 8-cell halves.
+- The fault previews at other corners, and either fault on the sign-off (step 4 and step 6).
+- The DRBD and CCRBD variants.

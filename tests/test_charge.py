@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import subprocess
 
 import pytest
@@ -14,6 +15,7 @@ from eritrack.measure import MeasureError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "charge")
 STUDY = os.path.join(ROOT, "benches", "study")
+DEFAULT = {"line_charge_one.sp": "rbl_half_wr_f3", "line_charge_foot.sp": "rbl_half_wr_foot3"}
 
 
 # ----------------------------------------------------------------------------
@@ -101,6 +103,22 @@ def test_absent_net_and_rising_swing_fail():
 # Against the charge method on extracted lines, at tt
 # ----------------------------------------------------------------------------
 
+def deck_of(cell, deck):
+    """A copy of a study deck with its default line replaced by cell."""
+    with open(os.path.join(STUDY, deck)) as handle:
+        text, count = re.subn(rf"\b{DEFAULT[deck]}\b", cell, handle.read())
+    assert count >= 2, f"{deck} no longer names {DEFAULT[deck]} in its .include and its instance"
+
+    # The copy sits two folders under the root, as the study decks do, so
+    # that their relative .include of build/extracted still reaches it.
+    folder = os.path.join(ROOT, "build", "test_charge")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{cell}_{deck}")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 @pytest.mark.parametrize("cell, deck", [("rbl_half_wr_f3", "line_charge_one.sp"),
                                         ("rbl_half_wr_foot3", "line_charge_foot.sp"),
                                         ("column16_conv_wr_w3", "line_charge_one.sp")])
@@ -108,7 +126,7 @@ def test_hand_sum_against_the_charge_method(cell, deck):
     done = subprocess.run(["signoff", "extract", "signoff/eritrack.toml", cell], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    simulated = run(os.path.join(STUDY, deck), cell, ROOT, ["c_line_ff"])["c_line_ff"]
+    simulated = run(deck_of(cell, deck), cell, ROOT, ["c_line_ff"])["c_line_ff"]
     parts = line_charge(os.path.join(ROOT, "build", "extracted", f"{cell}.spice"), "RBL", 1.15, 0.75, 1.2)
     hand = sum(parts.values()) / 0.4 * 1e15
     print(f"{cell}: {simulated:.2f} fF by charge, {hand:.2f} fF by hand")

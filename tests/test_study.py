@@ -7,7 +7,7 @@ import os
 import pytest
 
 from eritrack.measure import MeasureError
-from eritrack.study import runs, statistics, worst
+from eritrack.study import count_table, runs, statistics, trim_depth, worst
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -64,3 +64,32 @@ def test_worst_refuses_a_bad_sense_or_no_rows():
         worst({"a": {"mv": 1.0}}, "mv", "least")
     with pytest.raises(MeasureError):
         worst({}, "mv", "min")
+
+
+# ----------------------------------------------------------------------------
+# Start-depth trim and capture counts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("counts", [[7, 9, 8], [9, 8, 7], [8, 7, 9]])
+def test_trim_is_set_by_the_lowest_count_in_any_order(counts):
+    assert trim_depth(counts) == 12
+
+
+def test_trim_at_the_lowest_count_that_leaves_one():
+    assert trim_depth([1, 5]) == 0
+    with pytest.raises(MeasureError, match="leaves no trim"):
+        trim_depth([0, 5])
+
+
+@pytest.mark.parametrize("counts", [[], [7, 7.5], [7, float("nan")], [-1, 7]])
+def test_trim_refuses_bad_counts(counts):
+    with pytest.raises(MeasureError):
+        trim_depth(counts)
+
+
+def test_count_table():
+    assert count_table([8, 7, 8, 7, 7]) == "7 (3), 8 (2)"
+    with pytest.raises(MeasureError):
+        count_table([])
+    with pytest.raises(MeasureError):
+        count_table([7, 6.5])

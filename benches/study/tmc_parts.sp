@@ -21,15 +21,15 @@ XNA      Y      A      STACK  VSS    sg13_lv_nmos w=1.30u l=0.13u ng=2
 XNB      STACK  B      VSS    VSS    sg13_lv_nmos w=1.30u l=0.13u ng=2
 .ends nand2
 
-* sense NAND
+* capture NAND
 * Only its pull-down is timed, so the pull-ups stay small to keep the load
 * on MID down. The lower NMOS takes SAE_I and is widened off the chain node.
-.subckt nand2_sense A B Y VDD VSS
+.subckt nand2_capture A B Y VDD VSS
 XPA      Y      A      VDD    VDD    sg13_lv_pmos w=0.30u l=0.13u
 XPB      Y      B      VDD    VDD    sg13_lv_pmos w=0.30u l=0.13u
 XNA      Y      A      STACK  VSS    sg13_lv_nmos w=1.00u l=0.13u ng=2
 XNB      STACK  B      VSS    VSS    sg13_lv_nmos w=1.50u l=0.13u ng=2
-.ends nand2_sense
+.ends nand2_capture
 
 * ============================================================================
 * Delay unit
@@ -37,7 +37,7 @@ XNB      STACK  B      VSS    VSS    sg13_lv_nmos w=1.50u l=0.13u ng=2
 
 .subckt tmc_unit IN HOLD SENSE MID GATED OUT VDD VSS
 XGATE    IN     HOLD   MID    VDD    VSS    nand2
-XSENSE   MID    SENSE  GATED  VDD    VSS    nand2_sense
+XSENSE   MID    SENSE  GATED  VDD    VSS    nand2_capture
 XINV     MID    OUT    VDD    VSS    inv_tmc
 .ends tmc_unit
 

@@ -2,7 +2,7 @@
 
 Eritrack is a Python library of SG13G2 1.2 V layout primitives and an array compiler for SRAM sense-enable timing. Every primitive is one Python description that yields both its SPICE subcircuit and its GDS, so schematic and layout cannot drift apart. The first product is a 16-word by 16-bit SRAM macro timed by a digitized cascade replica bitline (DCCRBD) with a timing multiplier, beside a conventional replica column on the same array.
 
-This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and 16-row data and CONV replica columns in three sizes, among them the weak-read cell that the read timing study picked, with the 8-row half replica lines of the DCCRBD. It also holds the latch sense amplifier with its guard ring, offset bench and guard-ring check, the level-sense inverter with and without its reset, the guard-ring generator, the logic gates and latch on one row height, the TMC delay unit with a 12-unit TMC and its bench, and the generator of the read word-line level with its bench. For the second round of the study it holds replica cells in fingers around shared bitline contacts, tied to VSS or to a foot line, the replica-line precharge, the foot driver, the CONV and half replica lines built from them, and the buffered level sense, with the benches of their current ratio, sag, charge and trip. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the sense amplifier and level-sense datasheet (`doc/sense_amp.rst`), the logic cells and TMC datasheet (`doc/logic.rst`) and the read-level generator datasheet (`doc/read_level.rst`), the study in the read timing study (`doc/timing_study.rst`), and the open items in `signoff/pending`.
+This release holds the compiler core (cell description, transistor generator, netlister, GDS writer, tiler), the 6T bitcell, the replica and dummy cells, the precharge, and 16-row data and CONV replica columns in three sizes, among them the weak-read cell that the read timing study picked, with the 8-row half replica lines of the DCCRBD. It also holds the latch sense amplifier with its guard ring, offset bench and guard-ring check, the level-sense inverter with and without its reset, the guard-ring generator, the logic gates and latch on one row height, the TMC delay unit with a 12-unit TMC and its bench, and the generator of the read word-line level with its bench. For the second round of the study it holds replica cells in fingers around shared bitline contacts, tied to VSS or to a foot line, the replica-line precharge, the foot driver, the CONV and half replica lines built from them, and the buffered level sense, with the benches of their current ratio, sag, charge and trip, and the deck of the line-started CONV and DCCRBD timers with the stages after the sense enable. The cells and their sizes are given in the cell datasheet (`doc/cells.rst`), the sense amplifier and level-sense datasheet (`doc/sense_amp.rst`), the logic cells and TMC datasheet (`doc/logic.rst`) and the read-level generator datasheet (`doc/read_level.rst`), the study in the read timing study (`doc/timing_study.rst`), and the open items in `signoff/pending`.
 
 ## 1. Commands
 
@@ -13,7 +13,7 @@ The project runs from the repository root. `make` installs the Python packages o
 | `make` | the main job: installs missing Python packages, then writes `build/gds/CELL.gds` and `build/spice/CELL.spice` for every cell |
 | `make test` | passes the tests: pytest, then the sign-off, which must end in SIGNOFF PASS or SIGNOFF OPEN |
 
-`python3 -m eritrack list` names the cells, and `python3 -m eritrack build CELL` writes one of them. `benches/study/run_study.sh BENCH` runs a study deck at the seven corners through `signoff sim`, and `benches/study/summary.py` sums up its runs. `benches/study/line_parts.py` prints the charge of each replica line by parts at tt.
+`python3 -m eritrack list` names the cells, and `python3 -m eritrack build CELL` writes one of them. `benches/study/run_study.sh BENCH` runs a study deck at the seven corners through `signoff sim`, and `benches/study/summary.py` sums up its runs. `benches/study/line_parts.py` prints the charge of each replica line by parts at tt. `benches/study/timer_summary.py` sums up the timer runs per corner at one start-depth trim, and `benches/study/preview_cut.py CORNER LEVEL` runs the timers on a copy with three replica cells a half.
 
 ## 2. Sign-off
 
