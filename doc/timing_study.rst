@@ -1340,9 +1340,9 @@ The deck's parameters are given in the following table. The default values are t
      - start offset before the TMC: 0 none, 1 to 3 a pair of ``inv_x1``, ``inv_x2`` or ``inv_x4``, 4 a ``nand2_x1`` and an ``inv_x1``, 5 a pair of ``inv_x1`` whose middle node also drives an ``inv_x2``
      - 5
 
-The deck prints, from the clock edge at half VDD, the word line at half its level, the start edge, the CONV sense enable and its delay from the word line, and from the start edge the upper level sense and SAE_i (T). It prints the interval that the TMC sees, the capture count, the unit in place (between the first and the last captured node) and the interval over the unit. At each start-depth trim d from 0 to 2N - 2 it prints the DCCRBD output, its ratio to the CONV delay from the clock and from the word line, and the split of the read column at it. It also prints each line's first 100 mV after its start, the line's level when its level sense fires, and the peak and the sag before its start of every replica line. ``benches/study/timer_summary.py`` sums up the runs of every corner at one trim, 2k - 2 at the lowest capture count of every corner and sample unless it is given.
+The deck prints, from the clock edge at half VDD, the word line at half its level, the start edge, the CONV sense enable and its delay from the word line, and from the start edge the upper level sense and SAE_i (T). It prints the interval that the TMC sees, the capture count, the unit in place (between the first and the last captured node) and the interval over the unit. At each start-depth trim d from 0 to 2N - 2 (N - 2 for the string of chain 2) it prints the DCCRBD output, its ratio to the CONV delay from the clock and from the word line, and the split of the read column at it. It also prints each line's first 100 mV after its start, the line's level when its level sense fires, and the peak and the sag before its start of every replica line. ``benches/study/timer_summary.py`` sums up the runs of every corner at one trim, 2k - 2 at the lowest capture count of every corner and sample unless it is given.
 
-The sae_mean_ratio row takes the DCCRBD delay over the CONV delay as the read bench will print them, from the clock edge (the sae_ps figures of the specification are clock to sense enable). The same ratio from the word line, which leaves out the clock buffer and the decoder, is printed beside it and is 0.15 to 0.3 higher.
+The sae_mean_ratio row takes the DCCRBD delay over the CONV delay as the read bench will print them, from the clock edge (the sae_ps figures of the specification are clock to sense enable). The same ratio from the word line, which leaves out the clock buffer and the decoder, is printed beside it and is 0.23 to 0.31 higher at the chosen point.
 
 22. Start by precharge release or by foot line
 ==============================================
@@ -1435,7 +1435,7 @@ The level senses fire well under their DC trip (section 18). The CONV level sens
 
 The drawn one-row ``tmc`` gives a unit of 82.5 to 88.3 ps in place at the nominal points of section 22 (56.1 and 135.2 ps at ff_cold and ss_hot), and the string of extracted units 71.0 to 74.7 ps (47.7 and 117.2 ps at ff_cold and ss_hot, means of the Monte Carlo runs of section 24). The string stands in for a TMC in two rows with short links, and the point needs its unit, since the drawn one-row TMC lengthens every unit of the output by about 17 %. The string has 16 forward units, because at ss_hot its samples capture up to 11 and the drawn TMC has 12.
 
-The SAE_i buffer and its copy into the SAE_I inputs of 36 units took 129 to 304 ps and 101 to 243 ps (section 22's runs). The buffer's delay appears once in the output, since T is taken between the two buffers' outputs. Without the buffers the lower level sense drives the SAE_I inputs of the 48 units of the string directly. T then grows from 652 to 750 ps at tt, so the output gains about 90 ps at tt, and the point takes no buffer. The capture, injection and output gates of the TMC stay as drawn. At the point of section 24 the untrimmed output follows SAE_I by 2k units and 3.9 to 4.2 units more (the TMC bench's out_excess, 2.7 units at tt with sharp edges). With a trim above 2k the backward nodes over the front fall as SAE_I arrives, and the output fires at its floor, 155 ps (ff_cold) to 401 ps (ss_hot) after SAE_I, 246 ps at tt. At the floor the ratio is 1.18 to 1.30 on the means of the corners, so no trim brings the DCCRBD under 1.2 at tt_cold, ff_cold or sf, even one that takes off the whole backward path.
+The SAE_i buffer and its copy into the SAE_I inputs of 36 units took 129 to 304 ps and 101 to 243 ps (section 22's runs). The buffer's delay appears once in the output, since T is taken between the two buffers' outputs. Without the buffers the lower level sense drives the SAE_I inputs of the 48 units of the string directly. T then grows from 652 to 750 ps at tt, so the output gains about 90 ps at tt, and the point takes no buffer. The capture, injection and output gates of the TMC stay as drawn. At the point of section 24 the untrimmed output follows SAE_I by 2k units and 3.9 to 4.2 units more (the TMC bench's out_excess, 2.7 units at tt with sharp edges). With a trim above 2k the backward nodes over the front fall as SAE_I arrives, and the output fires at its floor, 155 ps (ff_cold) to 401 ps (ss_hot) after SAE_I, 246 ps at tt. At the floor the ratio is 1.18 (tt_hot) to 1.30 (tt_cold) on the means of the corners, so even a trim that takes off the whole backward path leaves the mean over 1.2 at five corners of seven, all but tt_hot and ss_hot.
 
 The deck takes the output at trim d from the backward node d units before the end, plus the output gate, as the drawn TMC's trim does (logic cells and TMC datasheet, section 1). As a second method for the unit and the trim, the TMC bench's chains of extracted units (datasheet, section 4) give 72.7 ps forward and 74.7 ps backward at tt, and the 40 samples at tt give 72.0 ps forward in place and 74.3 ps a unit of trim (the output at trim 0 less that at trim 14, over 14).
 
