@@ -61,17 +61,24 @@ def worst(table, key, sense):
     return pick(table.items(), key=lambda item: item[1][key])
 
 
+def _whole(counts):
+    """The capture counts as integers; none, or one that is not a whole number, fails."""
+    if not counts:
+        raise MeasureError("no capture counts")
+    for count in counts:
+        if math.isnan(count) or count != int(count):
+            raise MeasureError(f"a capture count of {count} is not a whole number of units")
+    return [int(count) for count in counts]
+
+
 def trim_depth(counts):
     """Start-depth trim d = 2k - 2 at the lowest capture count k of all runs.
 
     A count must be a whole number of units; a lowest count under 1 leaves no
     trim, so it fails."""
-    if not counts:
-        raise MeasureError("no capture counts to set the trim by")
-    for count in counts:
-        if math.isnan(count) or count != int(count) or count < 0:
-            raise MeasureError(f"a capture count of {count} is not a whole number of units")
-    lowest = int(min(counts))
+    lowest = min(_whole(counts))
+    if lowest < 0:
+        raise MeasureError(f"a capture count of {lowest} is not a whole number of units")
     if lowest < 1:
         raise MeasureError(f"a lowest capture count of {lowest} leaves no trim")
     return 2 * lowest - 2
@@ -79,11 +86,7 @@ def trim_depth(counts):
 
 def count_table(counts):
     """The capture counts and how many runs had each, as '7 (31), 8 (9)'."""
-    if not counts:
-        raise MeasureError("no capture counts")
     tally = {}
-    for count in counts:
-        if math.isnan(count) or count != int(count):
-            raise MeasureError(f"a capture count of {count} is not a whole number of units")
-        tally[int(count)] = tally.get(int(count), 0) + 1
+    for count in _whole(counts):
+        tally[count] = tally.get(count, 0) + 1
     return ", ".join(f"{count} ({tally[count]})" for count in sorted(tally))

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import shutil
 import sys
 
@@ -46,7 +47,18 @@ def test_a_run_without_a_figure_fails_or_is_named(tmp_path):
     log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("t_ps")))
     with pytest.raises(MeasureError, match="no t_ps"):
         summary(str(tmp_path / "runs"))
-    assert summary(str(tmp_path / "runs"), gaps=True)[0] == "trim 18 units"
+    lines = summary(str(tmp_path / "runs"), gaps=True)
+    assert lines[0] == "trim 18 units" and lines[1].startswith("ss_hot   left out ss_hot_sample_1")
+
+
+@pytest.mark.parametrize("line, peak, sag", [("conv", "1.250", "52.0"), ("lower", "1.260", "53.0")])
+def test_worst_peak_and_sag_on_either_line(tmp_path, line, peak, sag):
+    shutil.copytree(CASE, tmp_path / "runs")
+    log = tmp_path / "runs" / "tt" / "spec" / "timers_line" / "tt_sample_1" / "run.log"
+    text = re.sub(rf"(?m)^peak_{line}_v = .*$", f"peak_{line}_v = {peak}", log.read_text())
+    log.write_text(re.sub(rf"(?m)^sag_{line}_mv = .*$", f"sag_{line}_mv = {sag}", text))
+    tt = next(entry for entry in summary(str(tmp_path / "runs")) if entry.startswith("tt "))
+    assert f"peak={peak}" in tt and f"sag= {sag}" in tt
 
 
 def test_no_runs_fail(tmp_path):

@@ -33,26 +33,25 @@ def trimmed(trim):
 
 
 def read(root, gaps):
-    """{corner: {run: {figure: value}}} of the base figures, with the runs left out."""
-    found = {}
+    """({corner: {run: {figure: value}}} of the base figures, lines naming the runs left out)."""
+    found, notes = {}, []
     for corner in CORNERS:
         folder = os.path.join(root, corner)
         if not os.path.isdir(folder):
             continue
         found[corner], left_out = runs(folder, BENCH, BASE, gaps=gaps)
-        for name in left_out:
-            print(f"{corner:8s} left out {name}, which lacks a figure")
+        notes += [f"{corner:8s} left out {name}, which lacks a figure" for name in left_out]
     if not found:
         raise MeasureError(f"{root}: no corner was run")
-    return found
+    return found, notes
 
 
 def summary(root, trim=None, gaps=False):
     """Lines of the table; the trim is set by the counts of every run unless given."""
-    base = read(root, gaps)
+    base, notes = read(root, gaps)
     if trim is None:
         trim = trim_depth([row["capture_count"] for table in base.values() for row in table.values()])
-    lines = [f"trim {trim} units"]
+    lines = [f"trim {trim} units"] + notes
     for corner, table in base.items():
         at_trim, left_out = runs(os.path.join(root, corner), BENCH, BASE + trimmed(trim), gaps=gaps)
         for name in left_out:
