@@ -5,7 +5,7 @@ timing multiplier alone: capture count, output delay and unit delay
 
 .param vdd   = 1.2
 .param start = 300p
-.param t     = 340p
+.param t     = 265p
 .param edge  = 40p
 
 * ============================================================================
@@ -53,7 +53,6 @@ Xb3      u3     vdd    vdd    b3     u2     h3     vdd    0      tmc_unit
 Xb2      u2     vdd    vdd    b2     u1     h2     vdd    0      tmc_unit
 Xb1      u1     vdd    vdd    b1     u0     h1     vdd    0      tmc_unit
 
-.csparam interval = {t}
 .tran 2p 4n
 
 * ============================================================================
@@ -64,41 +63,139 @@ Xb1      u1     vdd    vdd    b1     u0     h1     vdd    0      tmc_unit
 set num_threads=1
 run
 
-let half = v(vdd)[0] / 2
+let level = v(vdd)[0]
+let half = level / 2
 let last = length(time) - 1
 
-* capture count: forward chain nodes held low after SAE_I
-let capture_count = 0
-foreach node a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12
-  let capture_count = capture_count + (v($node)[last] lt half)
-end
-echo "capture_count = $&capture_count"
-
-* unit delay in place, on the capture nodes of the free copy
-meas tran place_2  when v(r2)=$&half fall=1
-meas tran place_10 when v(r10)=$&half fall=1
-let tau_ps = (place_10 - place_2) / 8 * 1e12
-echo "tau_ps = $&tau_ps"
-
-* unit delay of a plain chain, forward on the chain nodes and backward on the gated nodes
+* crossings at half VDD
+* A failed meas keeps the vector it was given, so each starts at -1 and
+* only a positive time is taken as found.
+let start_at  = -1
+let sense_at  = -1
+let sae_at    = -1
+let place_2   = -1
+let place_10  = -1
+let forward_2 = -1
+let forward_6 = -1
+let back_6    = -1
+let back_2    = -1
+meas tran start_at  when v(start)=$&half rise=1
+meas tran sense_at  when v(sae_i)=$&half rise=1
+meas tran sae_at    when v(sae)=$&half rise=1
+meas tran place_2   when v(r2)=$&half fall=1
+meas tran place_10  when v(r10)=$&half fall=1
 meas tran forward_2 when v(f2)=$&half fall=1
 meas tran forward_6 when v(f6)=$&half fall=1
 meas tran back_6    when v(u5)=$&half fall=1
 meas tran back_2    when v(u1)=$&half fall=1
-let tau_chain_ps = (forward_6 - forward_2) / 4 * 1e12
-let tau_back_ps  = (back_2 - back_6) / 4 * 1e12
-echo "tau_chain_ps = $&tau_chain_ps"
-echo "tau_back_ps = $&tau_back_ps"
 
-* output, START to SAE, and both against the interval in units in place
-meas tran out_delay trig v(start) val=$&half rise=1 targ v(sae) val=$&half rise=1
-let out_ps = out_delay * 1e12
-let t_ps = interval * 1e12
-let count_excess = capture_count - t_ps / tau_ps
-let out_excess = (out_ps - t_ps - 2 * capture_count * tau_ps) / tau_ps
-echo "out_ps = $&out_ps"
-echo "count_excess = $&count_excess"
-echo "out_excess = $&out_excess"
+* capture count
+* Every capture node must have settled below 0.2 VDD or above 0.8 VDD.
+let capture_count = 0
+let undecided = 0
+foreach node a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12
+  let share = v($node)[last] / level
+  if share lt 0.2
+    let capture_count = capture_count + 1
+  else
+    if share le 0.8
+      let undecided = undecided + 1
+      echo "capture node $node undecided at $&share of VDD"
+    end
+  end
+end
+let counted = undecided eq 0
+if counted
+  echo "capture_count = $&capture_count"
+else
+  echo "no capture count: $&undecided capture nodes undecided"
+end
+
+* interval START to SAE_I
+let timed = 0
+if start_at gt 0 and sense_at gt 0
+  let t_ps = (sense_at - start_at) * 1e12
+  if t_ps gt 0
+    let timed = 1
+    echo "t_ps = $&t_ps"
+  else
+    echo "no interval: SAE_I crossed before START"
+  end
+else
+  echo "no interval: START or SAE_I never crossed"
+end
+
+* unit delay in place, on the capture nodes of the free copy
+let placed = 0
+if place_2 gt 0 and place_10 gt 0
+  let tau_ps = (place_10 - place_2) / 8 * 1e12
+  if tau_ps gt 0
+    let placed = 1
+    echo "tau_ps = $&tau_ps"
+  else
+    echo "no tau_ps: r10 fell before r2"
+  end
+else
+  echo "no tau_ps: r2 or r10 never fell"
+end
+
+* unit delay of a plain chain, forward on the chain nodes
+if forward_2 gt 0 and forward_6 gt 0
+  let tau_chain_ps = (forward_6 - forward_2) / 4 * 1e12
+  if tau_chain_ps gt 0
+    echo "tau_chain_ps = $&tau_chain_ps"
+  else
+    echo "no tau_chain_ps: f6 fell before f2"
+  end
+else
+  echo "no tau_chain_ps: f2 or f6 never fell"
+end
+
+* and backward on the gated nodes
+if back_6 gt 0 and back_2 gt 0
+  let tau_back_ps = (back_2 - back_6) / 4 * 1e12
+  if tau_back_ps gt 0
+    echo "tau_back_ps = $&tau_back_ps"
+  else
+    echo "no tau_back_ps: u1 fell before u5"
+  end
+else
+  echo "no tau_back_ps: u5 or u1 never fell"
+end
+
+* output, START to SAE
+let delayed = 0
+if start_at gt 0 and sae_at gt 0
+  let out_ps = (sae_at - start_at) * 1e12
+  if out_ps gt 0
+    let delayed = 1
+    echo "out_ps = $&out_ps"
+  else
+    echo "no out_ps: SAE rose before START"
+  end
+else
+  echo "no out_ps: START or SAE never crossed"
+end
+
+* count and output against the interval in units in place
+if timed and placed
+  let t_units = t_ps / tau_ps
+  echo "t_units = $&t_units"
+  if counted
+    let count_excess = capture_count - nint(t_units)
+    echo "count_excess = $&count_excess"
+    if delayed
+      let out_excess = (out_ps - t_ps - 2 * capture_count * tau_ps) / tau_ps
+      echo "out_excess = $&out_excess"
+    else
+      echo "no out_excess: no output delay"
+    end
+  else
+    echo "no count_excess or out_excess: no capture count"
+  end
+else
+  echo "no t_units, count_excess or out_excess: no interval or no tau_ps"
+end
 .endc
 
 .end

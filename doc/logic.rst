@@ -160,7 +160,69 @@ The area figure of ``signoff run`` (CELL.area_um2) is larger, by the NWell that 
 4. TMC bench
 ============
 
-The bench ``benches/tmc.sp`` drives the extracted TMC with ideal 40 ps edges, START at 300 ps and SAE_I an interval T = 340 ps later. A second copy of the TMC, whose SAE_I stays low, lets the start edge run through all twelve forward units, and the unit delay tau is taken in place on its capture nodes A2 to A10. Two plain chains of eight extracted units, one forward and one backward, give the unit delay without the wiring between units. The bench prints the capture count, the output delay from START to SAE, the count less T / tau (count_excess) and the output less T + 2 k tau in units of tau (out_excess). The interval is four units at tt and lies mid-unit, since within a few ps of a unit edge the capture latch resolves slowly and the output comes later by up to two units.
+The bench ``benches/tmc.sp`` drives the extracted TMC with ideal 40 ps edges, START at 300 ps and SAE_I an interval T = 265 ps later. A second copy of the TMC, whose SAE_I stays low, lets the start edge run through all twelve forward units, and the unit delay tau is taken in place on its capture nodes A2 to A10. Two plain chains of eight extracted units, one forward and one backward, give the unit delay without the wiring between units. Every time is taken on the run itself where its edge crosses half VDD, T included, so the interval is that of the run and not the parameter.
+
+The figures of the bench are given in the following table. The crossing times behind them (start_at, sense_at, sae_at, place_2 and the others) are printed as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Figure
+     - Unit
+     - Definition
+   * - capture_count
+     -
+     - capture nodes A1 to A12 below 0.2 VDD at the end of the run
+   * - t_ps
+     - ps
+     - T, START to SAE_I
+   * - tau_ps
+     - ps
+     - unit delay in place, A2 to A10 of the free copy over 8
+   * - tau_chain_ps
+     - ps
+     - forward chain, chain node of unit 2 to that of unit 6 over 4
+   * - tau_back_ps
+     - ps
+     - backward chain, gated node of unit 6 to that of unit 2 over 4
+   * - out_ps
+     - ps
+     - START to SAE
+   * - t_units
+     - units
+     - T / tau
+   * - count_excess
+     - units
+     - capture count less T / tau rounded to the nearest whole number
+   * - out_excess
+     - units
+     - (out_ps - T - 2 k tau) / tau, k being the capture count
+
+The rounding is the ngspice vector function nint, which takes a half to the even neighbour. count_excess is therefore a whole number, and one capture lost or gained gives exactly -1 or +1. The count itself steps where T / tau + t0 crosses a whole number, t0 being close to a half, so the count and the rounded T / tau can part by one unit only where T / tau lies near a half. The interval of 265 ps keeps T / tau at least 0.27 units from a half at every corner (sf is nearest, at 3.22). The earlier interval of 340 ps gave 2.50 at ss_hot, where the rounding is undecided. An interval that keeps every corner 0.25 units clear lies between 262 and 267 ps or between 152 and 169 ps, by the tau in place of the table below.
+
+The bench prints no figure that rests on a bad measurement and echoes a line naming the reason in its place. The refusals are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Condition
+     - Figures left out
+   * - a capture node of the multiplier between 0.2 and 0.8 VDD at the end of the run
+     - capture_count, count_excess, out_excess
+   * - A10 of the free copy falling no later than A2, so tau is not positive
+     - tau_ps, t_units, count_excess, out_excess
+   * - the far node of a chain (unit 6 forward, unit 2 backward) no later than the near one
+     - tau_chain_ps or tau_back_ps
+   * - SAE_I no later than START
+     - t_ps, t_units, count_excess, out_excess
+   * - SAE no later than START
+     - out_ps, out_excess
+   * - a meas that finds no crossing
+     - every figure that rests on it
+
+A failed meas in ngspice prints an error line and leaves its vector as it was. Each crossing therefore starts at -1, and only a positive time counts as found. ``signoff sim`` voids a run whose failed measure other figures use, so both rows report such a run as not measured (checked with ``--at t=5n``, where SAE_I never rises). ``tests/test_tmc.py`` runs the figure code in plain ngspice on the stand-in cells of ``tests/cases/tmc_stand_in.sp``, ideal lines and sources set by parameters, with a clean case, one capture more and one less, an output just past each limit of tmc_output, an undecided capture node, a unit in the wrong order and two crossings that never happen.
 
 The project rows on this bench are given in the following table.
 
@@ -174,14 +236,14 @@ The project rows on this bench are given in the following table.
      - Corners and reason
    * - tmc_count
      - count_excess (units)
-     - -1 to 1
-     - all seven. The half-unit offset rounds the count, so a swapped edge (count 0, about -4) or a lost capture falls outside.
+     - -0.5 to 0.5
+     - all seven. count_excess is a whole number, so a lost or extra capture or a swapped edge falls outside.
    * - tmc_output
      - out_excess (units)
      - 1.5 to 5
-     - tt. The capture, injection and output gates add about three units; a backward path of N units gives k units less.
+     - tt. The capture, injection and output gates add about three units, and a backward path of N units gives k units less.
 
-The figures of ``signoff sim signoff/eritrack.toml tmc --corner C`` on the extracted cells are given in the following table, with the timing study's netlist unit of ``benches/study/tmc.sp`` (section 6 of the read timing study).
+The figures of ``signoff sim signoff/eritrack.toml tmc --corner C --out build/helper_tmc/C`` on the extracted cells at T = 265 ps are given in the following table, one run for each corner C. The timing study's netlist unit at each corner is given in section 6 of the read timing study.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +252,8 @@ The figures of ``signoff sim signoff/eritrack.toml tmc --corner C`` on the extra
      - tau in place (ps)
      - Chain forward (ps)
      - Chain backward (ps)
-     - Study (ps)
      - Count
+     - T / tau
      - START to SAE (ps)
      - count_excess
      - out_excess
@@ -199,69 +261,69 @@ The figures of ``signoff sim signoff/eritrack.toml tmc --corner C`` on the extra
      - 84.4
      - 72.7
      - 74.7
-     - 62.2
-     - 4
-     - 1243.8
-     - -0.03
+     - 3
+     - 3.14
+     - 999.5
+     - 0
      - 2.71
    * - tt_cold
      - 83.0
      - 71.8
      - 73.4
-     - 61.8
-     - 4
-     - 1229.4
-     - -0.10
-     - 2.71
+     - 3
+     - 3.19
+     - 988.9
+     - 0
+     - 2.72
    * - tt_hot
      - 86.8
      - 74.7
      - 76.8
-     - 63.5
-     - 4
-     - 1272.1
-     - 0.08
-     - 2.74
+     - 3
+     - 3.05
+     - 1022.1
+     - 0
+     - 2.72
    * - ss_hot
      - 135.8
      - 117.7
      - 119.6
-     - 98.8
      - 2
-     - 1449.8
-     - -0.50
-     - 4.17
+     - 1.95
+     - 1164.2
+     - 0
+     - 2.62
    * - ff_cold
      - 55.2
      - 47.6
      - 49.0
-     - 41.4
-     - 6
-     - 1162.6
-     - -0.16
-     - 2.91
+     - 5
+     - 4.80
+     - 973.3
+     - 0
+     - 2.84
    * - sf
      - 82.2
      - 71.4
      - 72.6
-     - 61.2
-     - 4
-     - 1230.7
-     - -0.14
-     - 2.84
+     - 3
+     - 3.22
+     - 992.9
+     - 0
+     - 2.86
    * - fs
      - 86.4
      - 73.9
      - 76.8
-     - 63.2
-     - 4
-     - 1260.1
-     - 0.07
-     - 2.64
+     - 3
+     - 3.07
+     - 1011.2
+     - 0
+     - 2.63
 
-A sweep of T from 150 to 420 ps in steps of 10 ps at tt (``signoff sim ... --at t=...``) moved the count from 2 to 5, and each of its three steps fell where x + t0 crosses a whole number, x being T / tau, with t0 between 0.489 and 0.496 units from the three steps together. The half-unit offset therefore sits within 0.01 units of its aim at tt. The first inverter is the unit's inverter (0.5/1.0 um) and the second a 0.3/0.6 um inverter, and a pair of the unit's inverters gave 0.63 to 0.68 units in the same sweep. At ss_hot count_excess is -0.50, so the interval lies at a unit edge there, where the capture resolves slowly and out_excess reaches 4.17. The output row runs at tt only.
+A sweep of T from 150 to 420 ps in steps of 10 ps at tt (``signoff sim ... --at t=...``) moved the count from 2 to 5, and each of its three steps fell where x + t0 crosses a whole number, x being T / tau, with t0 between 0.489 and 0.496 units from the three steps together. The half-unit offset therefore sits within 0.01 units of its aim at tt. The first inverter is the unit's inverter (0.5/1.0 um) and the second a 0.3/0.6 um inverter, and a pair of the unit's inverters gave 0.63 to 0.68 units in the same sweep. Within a few ps of a unit edge the capture latch resolves slowly and the output comes later by up to two units. At 340 ps the ss_hot run lay at such an edge and gave out_excess 4.17, against 2.62 at 265 ps. The output row runs at tt only.
 
-The ten crossings of supply and temperature outside the seven corners were run once outside CI with ``benches/crossings.sh tmc 0``, the nominal run on the extracted cells at each. Both rows hold at every crossing, as the following table gives.
+The ten crossings of supply and temperature outside the seven corners were run once outside CI with ``benches/crossings.sh tmc 0``, the nominal run on the extracted cells at each. They were run with the earlier interval of 340 ps and the earlier count_excess, the count less T / tau without rounding, and were not run again. Both rows held at every crossing under the earlier tmc_count limits of -1 to 1, as the following table gives. By the tau in place of this table, T / tau at 265 ps would lie within 0.03 units of a half at three crossings (sf at 1.08 V at both temperatures, fs at 125 C and 1.32 V), so the rounded count_excess is undecided there. No interval from 150 to 420 ps keeps all seventeen runs 0.25 units clear of a half.
 
 .. list-table::
    :header-rows: 1
@@ -354,7 +416,7 @@ The latch was run on its schematic netlist in ``tests/cases/latch_function.sp``:
 6. Faults
 =========
 
-The patch ``tests/faults/tmc_backward_trimmed.patch`` draws one backward unit a forward unit, N in all, so that the output follows START by T + k tau. On the bench at tt it gave out_excess -1.60 against the floor of 1.5 (``signoff sim`` of the patched copy), and the fault ``tmc_backward_trimmed_output`` holds that catch in CI. The specification aims the same fault at bl_diff, which needs the read bench, so that entry stays pending.
+The patch ``tests/faults/tmc_backward_trimmed.patch`` draws one backward unit a forward unit, N in all, so that the output follows START by T + k tau. On the bench at tt, with the interval of 265 ps, it gave out_excess -0.62 against the floor of 1.5 (``signoff sim`` of the patched copy; -1.60 with the earlier 340 ps), and the fault ``tmc_backward_trimmed_output`` holds that catch in CI. The specification aims the same fault at bl_diff, which needs the read bench, so that entry stays pending.
 
 7. What was not run
 ===================

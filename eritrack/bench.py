@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from decimal import Decimal
 
 from .measure import MeasureError
 
@@ -15,20 +16,34 @@ FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)$")
 
 
 def figures(text):
-    """The 'name = number' lines of an ngspice log; any other form of such a line fails."""
+    """The 'name = number' lines of an ngspice log; any other form of such a line fails,
+    and so does a figure printed twice with two values."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
             continue
+        name, word = match.groups()
         try:
-            value = float(match.group(2))
+            value = float(word)
         except ValueError:
-            raise MeasureError(f"figure {match.group(1)} is not a number: {match.group(2)}") from None
+            raise MeasureError(f"figure {name} is not a number: {word}") from None
         if not math.isfinite(value):
-            raise MeasureError(f"figure {match.group(1)} is not finite: {match.group(2)}")
-        found[match.group(1)] = value
-    return found
+            raise MeasureError(f"figure {name} is not finite: {word}")
+        printed = Decimal(word)
+        step = Decimal(1).scaleb(printed.as_tuple().exponent)
+
+        # A meas line and an echo of the same figure print it to different
+        # digits, so two printings are one value when they differ by at most
+        # half the coarser last digit.  The finer one is kept.
+        if name in found:
+            before, before_step = found[name]
+            if abs(printed - before) > max(step, before_step) / 2:
+                raise MeasureError(f"figure {name} is printed twice, as {before} and {word}")
+            if before_step <= step:
+                continue
+        found[name] = (printed, step)
+    return {name: float(printed) for name, (printed, _) in found.items()}
 
 
 def _absolute(line, deck_folder, root):

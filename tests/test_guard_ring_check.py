@@ -11,7 +11,7 @@ import pytest
 
 from eritrack import tech
 from eritrack.checks import guard_ring
-from eritrack.checks.guard_ring import CheckError, check
+from eritrack.checks.guard_ring import CheckError, check, netlist_failures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -304,3 +304,56 @@ def test_several_top_cells_need_a_cell_name(tmp_path, capsys):
     assert check(path, cell="sa_latch") == []
     with pytest.raises(CheckError, match="no cell named"):
         check(path, cell="sa_nothing")
+
+
+# ============================================================================
+# Pair and dummies in the extracted netlist
+# ============================================================================
+PAIR_ROW = (
+    ("XDUMMY1", "S  VSS VSS"),
+    ("XIN_A1",  "XA BL  S"),
+    ("XIN_B1",  "S  BLB XB"),
+    ("XIN_B2",  "XB BLB S"),
+    ("XIN_A2",  "S  BL  XA"),
+    ("XDUMMY2", "VSS VSS S"),
+)
+
+
+def pair_netlist(tmp_path, width="1.2u", **widths):
+    """The pair row of sa_latch with every finger width, or the one named, as written."""
+    lines = [".subckt sa_latch BL BLB XA XB S VSS"]
+    for name, nets in PAIR_ROW:
+        lines.append(f"{name} {nets} VSS sg13_lv_nmos w={widths.get(name, width)} l=0.5u ng=1")
+    lines.append(".ends sa_latch")
+    path = tmp_path / "sa_latch.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_netlist_pair_passes(tmp_path):
+    assert netlist_failures(pair_netlist(tmp_path), "sa_latch") == []
+
+
+def test_netlist_finger_of_another_width_fails(tmp_path, capsys):
+    netlist = pair_netlist(tmp_path, XIN_A1="1u")
+    failures = netlist_failures(netlist, "sa_latch")
+    assert len(failures) == 1 and failures[0].startswith("netlist_pair")
+    status, out, _ = run([sense_amp(tmp_path / "sa.gds"), "--cell", "sa_latch", "--netlist", netlist], capsys)
+    assert status == 0 and out.splitlines()[-1] == "guard_ring_errors = 1"
+
+
+@pytest.mark.parametrize("other", ["1.0u", "1e-6", "1000n", "1U"])
+def test_netlist_width_written_two_ways_passes(tmp_path, other):
+    netlist = pair_netlist(tmp_path, "1u", XIN_A1=other, XIN_B2=other, XDUMMY2=other)
+    assert netlist_failures(netlist, "sa_latch") == []
+
+
+@pytest.mark.parametrize("size", ["wide", "1.2.u", "{w}", "nan", "-1.2u"])
+def test_netlist_unreadable_or_negative_width_fails(tmp_path, capsys, size):
+    netlist = pair_netlist(tmp_path, XIN_B1=size)
+    with pytest.raises(CheckError, match="size"):
+        netlist_failures(netlist, "sa_latch")
+    status, out, err = run([sense_amp(tmp_path / "sa.gds"), "--cell", "sa_latch", "--netlist", netlist], capsys)
+    assert status == 2
+    assert "guard_ring_errors" not in out
+    assert f"size {size.lower()}" in err

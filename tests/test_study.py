@@ -45,6 +45,17 @@ def test_statistics():
     assert statistics([4.0])["sigma"] == 0.0
 
 
+@pytest.mark.parametrize("values", [[600.0, 560.0, 640.0, 580.0, 620.0], [620.0, 580.0, 640.0, 560.0, 600.0]],
+                         ids=["forward", "reversed"])
+def test_statistics_of_unsorted_values(values):
+    summed = statistics(values)
+    assert summed["least"] == 560.0 and summed["greatest"] == 640.0
+
+    # by hand: squares 0 + 1600 + 1600 + 400 + 400 over 4
+    assert summed["mean"] == pytest.approx(600.0)
+    assert summed["sigma"] == pytest.approx(31.6228, abs=1e-4)
+
+
 @pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
 def test_statistics_refuse_bad_values(values):
     with pytest.raises(MeasureError):

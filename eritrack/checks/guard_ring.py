@@ -5,7 +5,9 @@
 
 import argparse
 import os
+import re
 import sys
+from decimal import Decimal
 
 import klayout.db as kdb
 
@@ -270,6 +272,10 @@ def check(path, cell=None):
 # Extracted netlist
 # ============================================================================
 
+SIZE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?")
+SCALE = {None: 0, "f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6}   # SPICE suffix, power of ten
+
+
 def _lines(path, cell):
     """The lines of the cell's subcircuit, or of the whole file when it has none."""
     if not os.path.isfile(path):
@@ -290,8 +296,19 @@ def _lines(path, cell):
     return lines[named[0] + 1:end]
 
 
+def _size(path, text, line):
+    """A device size in metres, kept exact so that 1u, 1.0u and 1e-6 are one size."""
+    match = SIZE.fullmatch(text)
+    if not match:
+        raise CheckError(f"{path}: size {text} not understood: {line.strip()}")
+    value = Decimal(match.group(1)).scaleb(SCALE[match.group(2)])
+    if value <= 0:
+        raise CheckError(f"{path}: size {text} is not positive: {line.strip()}")
+    return value
+
+
 def _devices(path, cell=None):
-    """(drain, gate, source, model, w, l) of every MOSFET line of a netlist."""
+    """(drain, gate, source, model, w, l) of every MOSFET line of a netlist, sizes in metres."""
     found = []
     for line in _lines(path, cell):
         words = line.split()
@@ -300,7 +317,8 @@ def _devices(path, cell=None):
         sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
         if len(words) < 6 or "w" not in sizes or "l" not in sizes:
             raise CheckError(f"{path}: device line without its terminals or size: {line.strip()}")
-        found.append((words[1], words[2], words[3], words[5], sizes["w"], sizes["l"]))
+        found.append((words[1], words[2], words[3], words[5],
+                      _size(path, sizes["w"], line), _size(path, sizes["l"], line)))
     if not found:
         raise CheckError(f"{path}: no MOSFET in the netlist")
     return found
