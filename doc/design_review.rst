@@ -50,7 +50,7 @@ The plan was read against concrete failing cases before design work started. The
      - One input device shrunk to minimum gave a smaller offset sigma, and a narrow bisection gave a void measure.
      - high
      - The input pair has a low W/L and a large area, and the offset search spans the full input range of both signs.
-     - The offset bench spans plus and minus VDD and prints the span end where no flip is found (``benches/offset.sp``). ``tests/test_sense_amp.py`` finds a flip at 358 mV with the BL fingers shrunk to 0.15/0.13 um and the span end of 1200 mV with them tied off. The shrunk fault confirmed the case on the drawn cell: its sigma stays under 15 mV at ff_cold, so the fault sa_input_shrunk on the one-corner sigma row is not caught and stays pending, while sa_input_shrunk_mean on sa_offset_high_ff_cold is caught (sense amplifier datasheet, section 9).
+     - The offset bench spans plus and minus VDD and prints the span end where no flip is found (``benches/offset.sp``). ``tests/test_sense_amp.py`` finds a flip at 358 mV with the BL fingers shrunk to 0.15/0.13 um and the span end of 1200 mV with them tied off. The shrunk fault confirmed the case on the drawn cell: its sigma stays under 15 mV at the one corner of its rows, ff_cold before the amplifier's repair and tt_hot after it, so the fault sa_input_shrunk on the one-corner sigma row is not caught and stays pending, while sa_input_shrunk_mean on the one-corner mean row is caught (sense amplifier datasheet, section 9).
    * - R8
      - A slow start copy and a lower-half control line that took 2.3 to 3.7 ns to discharge let the next read start with replica cells on.
      - medium
@@ -91,8 +91,8 @@ A second reading of the plan and the specification raised three cases. Each was 
      - Fixed. The long cell's pull-up is 0.65 um (7.0 sigma at 125 C), held by the project rows write_margin, write_margin_mean and read_disturb. The macro's own write driver is not built yet (step 5), so the rows use a 1/0.13 um NMOS driver in the bench.
    * - 2
      - The offset row bounds only the sigma, so a systematic offset common to every sample passes, and a corner where no sample flips prints the span end 40 times with a sigma of 0.
-     - Held. The sigma row alone passes a shrunk input device: on the drawn cell with both BL fingers at 0.15/0.13 um the mean offset at ff_cold was 480.6 mV and the sigma 9.31 mV over 40 samples (the fault copy of ``signoff run``).
-     - Fixed. The project rows sa_offset_high and sa_offset_low hold the mean plus and minus 3 sigma within 50 mV at the seven corners, with the output latch loaded, and a sample at the span end reads VDD in mV, far past either limit. On the drawn cell the worst values are 28.2 and -30.5 mV at ff_cold, 40 samples (``signoff sim signoff/eritrack.toml offset``, sense amplifier datasheet, section 5).
+     - Held. The sigma row alone passes a shrunk input device: on the drawn cell with both BL fingers at 0.15/0.13 um the mean offset at ff_cold was 480.6 mV and the sigma 9.31 mV over 40 samples (the fault copy of ``signoff run``), and on the repaired cell with every BL finger at that size 458.9 mV and 9.93 mV at tt_hot.
+     - Fixed. The project rows sa_offset_high and sa_offset_low hold the mean plus and minus 3 sigma within 50 mV at the seven corners, with the output latch loaded, and a sample at the span end reads VDD in mV, far past either limit. On the repaired cell the worst values are 34.1 and -26.0 mV at tt_hot, 40 samples (``signoff sim signoff/eritrack.toml offset --samples 40``, sense amplifier datasheet, section 5).
    * - 3
      - The plan's own cost table puts a read run at 11 to 22 s and each read fault at 52 to 101 minutes on one core, so CI cannot end within 60 minutes.
      - Held in part. A stand-in of 960 devices (16 rows of the long cell in 10 columns, ``benches/cost``) took 3.9 s to set up alone, 5.35 s for a 1.3 ns read at a 20 ps step limit and 21.3 s at 2 ps, so 25 to 99 minutes a read fault on one core.
@@ -179,3 +179,45 @@ The plan's review added R12 to R16 when the timer control was revised (lines sta
      - high
      - The fault stays aimed at the sigma row as a listed miss and is aimed at the offset mean row, which catches it.
      - The faults sa_input_shrunk (listed in ``signoff/pending``) and sa_input_shrunk_mean (caught) of ``signoff run signoff/eritrack.toml``, which every CI run makes.
+
+5. Review of the sense-amplifier repair
+=======================================
+
+The repair of the sense amplifier for 150 ps departs from the plan's section 2.4, which asks for two fingers a side in the order A B B A at a low W/L. Before the cell was taken, one independent reviewer read the plan, the cell as it stood, the drawn attempt of eight fingers of 1.0/0.13 um a side (attempt 5 of the sense-amplifier datasheet, section 6) and the sizing runs, and ran the sizing netlist in plain ngspice. The reviewer accepted fingers in multiples of four in pairs of one net, mirrored, with dummy islands, and rejected attempt 5 for its bitline load. The findings and what was done are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Eight input fingers of 1.0/0.13 um a side load each bitline with 12.54 fF against 4.79 fF. On the study's read column (17.7 fF with the earlier amplifier, 25.4 fF with this one) the split at a fixed CONV sense enable and its sigma scale by about 0.70, which the reviewer put at 46.9 (sf) to 58.5 mV (ff_cold) as the mean minus 3 sigma, under 50 mV at three corners. Holding the split costs 213 to 261 ps of CONV delay at tt against 137 ps saved in the amplifier, so clock to data-out loses.
+     - high
+     - Four fingers of 1.0/0.2 um a side (attempt 6), 7.04 fF of bitline load, with the 1.6 um capacitors and six latch NMOS kept for the offset. The reviewer's text for the plan: the input fingers come in multiples of four, in pairs of one net mirrored, with dummy islands at the ends, and the extracted bitline load stays within 3 fF of the earlier cell. The plan is not edited here.
+     - ``benches/sa_input.sp`` at the seven corners (sense-amplifier datasheet, section 6), and the timers of the second study round on the repaired cell (same datasheet, section 12).
+   * - S2
+     - The delay rows use ideal bitlines. On floating bitlines the firing tail pulls both lines down by 0.4 to 0.6 V within about 50 ps and takes the input pair's overdrive, so no variant met 150 ps there (reviewer's runs: 168 to 191 ps at tt).
+     - medium
+     - The delay bench prints the floating delay and the kick beside the rows, which keep the plan's definition. The precharge must restore the kick before the next read.
+     - ``benches/sa_delay.sp``: 174 ps at tt and 291 ps at ss_hot floating, kicks of 394 to 514 mV. The back-to-back read at ss_hot is the timer issue's, and the read bench's; neither is run here.
+   * - S3
+     - Near the end of the offset's spread (15 mV at the input) the losing output peaks at 0.59 of VDD at tt and 0.72 at ff_cold for attempt 5 on ideal bitlines (0.37 and 0.50 for the earlier cell), so a latch on Q alone passes a wrong pulse.
+     - medium
+     - The output latch of the macro takes Q and QB, as the NOR2 pair of the benches does. The glitch at 50 mV is a row, sa_glitch, at 0.3 of VDD at every corner.
+     - The repaired cell gives 0.37 (tt) to 0.46 of VDD (tt_hot, ff_cold) at 15 mV (``--at vin=15m``) and 0.08 to 0.20 at 50 mV. The output latch is drawn with the periphery (step 5).
+   * - S4
+     - The kit models threshold mismatch by area alone, while threshold moves steeply near 0.13 um, so the offset of short fingers may be optimistic.
+     - medium
+     - The input fingers are drawn at 0.2 um rather than 0.13 um.
+     - Not covered. No model of the kit gives a halo term to test against.
+   * - S5
+     - One shrunk finger of eight would move the mean only 14 to 38 mV, which the mean rows would barely catch.
+     - low
+     - The fault shrinks every BL finger, as the specification's fault names the input device.
+     - The faults sa_input_shrunk and sa_input_shrunk_mean (sense-amplifier datasheet, section 9).
+
+The reviewer found the following sound. Every finger has the same surroundings, the offset is not hurt by floating bitlines (5.1 mV against 6.3 mV over 12 paired seeds), and the reset of 235 to 565 ps is an improvement, not tried back to back. The reviewer did not run the extracted netlists, the 40-sample corners, the read or access benches, back-to-back reads or a drawn output latch, and did not read the final cell of attempt 6.

@@ -430,12 +430,46 @@ The ten crossings of supply and temperature outside the seven corners were run o
 
 The level runs from 415 mV (fs, 125 C, 1.08 V) to 664 mV (sf, -40 C, 1.32 V), against the band of 500 to 600 mV that the seven corners hold. The replica bias follows the data cell, so the level falls where the cell is strong and rises where it is weak, and its supply slope (about 0.33 V/V at sf, -40 C) moves it by about 80 mV over the supply range. At fs and 125 C the rail drifts 2.3 and 2.8 mV above its level during the read, just past the 2 mV of the settling row. The band is the study's range over the seven corners and not a figure that the timers have been shown to need, so whether the generator must hold it at the crossings or only track the cell is left to the timer blocks, and these misses stand listed in the pending list. The cell was not changed for them.
 
-9. What was not run
-===================
+9. Mismatch
+===========
+
+The rows read_level_band_mismatch and read_level_band_mismatch_3sigma run the read-level bench on the extracted cell over 40 samples at sf and fs, the corners of the smallest nominal margins (1.2 and 1.6 mV). The first wants every sample in the band of 500 to 600 mV, and the second the mean plus and minus 3 sigma. The figures of ``signoff sim signoff/eritrack.toml read_level --corner sf,fs --samples 40`` are given in the following table, together with the line 1 ns into the read and the settling time, which the stretch row read_level_settle_mismatch holds to 300 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level mean (mV)
+     - Level sigma (mV)
+     - Level range (mV)
+     - Samples outside the band
+     - Line range (mV)
+     - Samples not settled in 300 ps
+   * - sf
+     - 600.55
+     - 8.46
+     - 581.62 to 614.68
+     - 20
+     - 581.04 to 613.08
+     - 0
+   * - fs
+     - 503.48
+     - 8.31
+     - 485.31 to 517.69
+     - 14
+     - 487.37 to 518.89
+     - 3 (1485 to 1492 ps)
+
+Both band rows miss at both corners. The level's mismatch sigma is 8.3 to 8.5 mV, and the nominal levels of sf and fs lie 97.2 mV apart in a band of 100 mV, so no sigma that mismatch allows keeps 40 samples inside the band at both corners. The spread comes from the replica bias of four data-cell halves and the amplifier's input pair. At fs, three samples rise more than 2 mV over their level after the dump (up to 2.18 mV) and never count as settled.
+
+The timers of the second study round were run at the level moved by 3 sigma either way at both corners (``signoff sim signoff/eritrack.toml timers_line --corner sf --at level=0.5713,0.5967,0.6221`` and the same at fs with 0.4751, 0.5000 and 0.5249, nominal runs with the sense amplifier of the second round, before its repair in the sense-amplifier datasheet, section 6). The CONV split at its sense enable moved from 98.2 to 91.7 and 104.3 mV at sf and from 113.5 to 108.4 and 118.5 mV at fs, the DCCRBD split at the trim of 14 units stayed within 221.6 to 253.3 mV, the CONV delay from the word line moved from 630 to 919 ps, and no line rose above 1.232 V. The data word line and the replica control lines take the same level, so the timers follow it, and the split at the CONV sense enable moves by at most 6.5 mV at 3 sigma. The generator was therefore not changed. The rows are stretch rows because the pending list may only narrow the specification's own list, which holds no read-level row, so they are printed on every run and gate nothing.
+
+10. What was not run
+====================
 
 The following were not run.
 
-- Mismatch samples. The study gave the level a sigma of 7.4 mV at tt, against margins of 1.2 and 1.6 mV to the band at sf and fs, and no row samples it.
+- The timers with the generator itself under mismatch. The runs above move an ideal level source.
 - A second read one cycle after the first, so the refill of the reservoir in the low phase is not measured.
 - Wire resistance, since the extraction holds capacitance only.
 - The cell in a macro with its drawn word-line drivers, whose timing sets the moment of the dump against the word-line edge.

@@ -1703,6 +1703,8 @@ The clock-to-data-out time at tt with the DCCRBD selected is estimated from meas
 
 The row fails with either timer at this point. Beside the DCCRBD's lateness, the stand-ins of the periphery take 744 ps (clock buffer, decoder and word-line driver 330 ps, SAE buffer 180 ps, latch and driver 234 ps) against the plan's 450 ps. Their sizes were not optimised here, and the periphery of step 5 is drawn against that budget.
 
+The sense amplifier of these runs is the cell before its repair. The repaired cell (sense-amplifier datasheet, sections 6 and 12) takes 199 ps from the buffered SAE at tt, its SAE buffer 197 ps, and the stages after SAE 613 ps against 678 ps, so the estimate falls to about 2.24 ns with the DCCRBD and 1.67 ns with CONV. Its larger input leaves the nominal CONV split at 0.90 to 1.10 of the figures here; the 40-sample runs of section 24 were not repeated.
+
 28. Margins of the second round
 ===============================
 

@@ -100,3 +100,15 @@ def run(deck, cell, root, wanted, timeout=120, params=None):
     if missing:
         raise MeasureError(f"{deck} printed no {', '.join(missing)}")
     return {name: found[name] for name in wanted}
+
+
+def signoff_sim(root, bench, out, *options, corner="tt", config="signoff/eritrack.toml"):
+    """Figures that signoff sim prints for one nominal run of bench at corner, in the folder out."""
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", out, *options],
+                            cwd=root, capture_output=True, text=True, timeout=600)
+    log = os.path.join(out, "spec", bench, corner, "run.log")
+    if result.returncode or not os.path.isfile(log):
+        raise MeasureError(f"signoff sim failed: {result.stdout[-400:]} {result.stderr[-400:]}")
+    with open(log) as handle:
+        return figures(handle.read())
+

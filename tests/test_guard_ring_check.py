@@ -11,7 +11,7 @@ import pytest
 
 from eritrack import tech
 from eritrack.checks import guard_ring
-from eritrack.checks.guard_ring import CheckError, check, netlist_failures
+from eritrack.checks.guard_ring import CheckError, check, expected_row, netlist_failures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -240,6 +240,33 @@ def test_wrong_pair_order_fails(tmp_path, islands, reading):
     assert [failure.split(",")[0] for failure in failures] == [f"dummy_fingers: row reads {reading} bottom to top"]
 
 
+# eight fingers a side in pairs of one net, A B A B mirrored, as drawn
+PAIRS = (("D",), ("A", "A"), ("B", "B"), ("A", "A"), ("B", "B"), ("B", "B"), ("A", "A"), ("B", "B"), ("A", "A"),
+         ("D",))
+
+
+@pytest.mark.parametrize("transpose", [False, True])
+def test_pairs_of_one_net_mirrored_pass(tmp_path, transpose):
+    assert check(sense_amp(tmp_path / "sa.gds", islands=PAIRS, transpose=transpose)) == []
+
+
+@pytest.mark.parametrize("islands, reading", [
+    ((("D",), ("A", "A"), ("B", "B"), ("A", "A"), ("B", "B"), ("D",)), "D A A B B A A B B D"),
+    ((("D",), ("B", "B"), ("A", "A"), ("A", "A"), ("B", "B"), ("D",)), "D B B A A A A B B D"),
+    ((("D",), ("A", "A"), ("B", "B"), ("B", "B"), ("A", "A"), ("B", "B"), ("A", "A"), ("D",)),
+     "D A A B B B B A A B B A A D"),
+], ids=["four_not_mirrored", "four_b_outside", "six_a_side"])
+def test_pairs_out_of_order_fail(tmp_path, islands, reading):
+    failures = check(sense_amp(tmp_path / "sa.gds", islands=islands))
+    assert [failure.split(",")[0] for failure in failures] == [f"dummy_fingers: row reads {reading} bottom to top"]
+
+
+@pytest.mark.parametrize("count, row", [(2, "DABBAD"), (4, "DAABBBBAAD"), (8, "DAABBAABBBBAABBAAD"),
+                                        (1, None), (3, None), (6, None), (0, None)])
+def test_expected_row_for_each_count(count, row):
+    assert expected_row(count) == row
+
+
 @pytest.mark.parametrize("transpose", [False, True])
 def test_row_line_tolerance(tmp_path, transpose):
     assert check(sense_amp(tmp_path / "near.gds", shift=tech.GRID, transpose=transpose)) == []
@@ -328,6 +355,27 @@ def pair_netlist(tmp_path, width="1.2u", **widths):
     path = tmp_path / "sa_latch.spice"
     path.write_text("\n".join(lines) + "\n")
     return str(path)
+
+
+def eight_a_side(tmp_path, bl=8, blb=8):
+    """A pair netlist of bl and blb fingers between two dummies."""
+    lines = [".subckt sa_latch BL BLB XA XB S VSS", "XDUMMY1 S VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1"]
+    lines += [f"XIN_A{k} XA BL S VSS sg13_lv_nmos w=1u l=0.13u ng=1" for k in range(bl)]
+    lines += [f"XIN_B{k} XB BLB S VSS sg13_lv_nmos w=1u l=0.13u ng=1" for k in range(blb)]
+    lines += ["XDUMMY2 VSS VSS S VSS sg13_lv_nmos w=1u l=0.13u ng=1", ".ends sa_latch"]
+    path = tmp_path / "sa_latch.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_netlist_eight_a_side_passes(tmp_path):
+    assert netlist_failures(eight_a_side(tmp_path), "sa_latch") == []
+
+
+@pytest.mark.parametrize("bl, blb", [(8, 7), (7, 8), (6, 6)])
+def test_netlist_unequal_or_odd_counts_fail(tmp_path, bl, blb):
+    failures = netlist_failures(eight_a_side(tmp_path, bl, blb), "sa_latch")
+    assert len(failures) == 1 and failures[0].startswith(f"netlist_pair: {bl} fingers on BL and {blb} on BLB")
 
 
 def test_netlist_pair_passes(tmp_path):

@@ -37,18 +37,30 @@ def test_sense_amp_is_pitch_matched_with_its_dummies():
     for name in ("DUMMY1", "DUMMY2"):
         dummy = names[name]
         assert dummy.gate == "VSS" and "VSS" in (dummy.drain, dummy.source) and "S" in (dummy.drain, dummy.source)
-    inputs = [names[n] for n in ("IN_A1", "IN_A2", "IN_B1", "IN_B2")]
-    assert all((one.w, one.l) == (1000, 500) for one in inputs)
+    inputs = [device for device in cell.devices if device.name.startswith("IN_")]
+    assert sorted(one.gate for one in inputs) == ["BL"] * 4 + ["BLB"] * 4
+    assert all((one.w, one.l) == (1000, 200) for one in inputs)
     assert "m=" not in netlist.write(cell)
 
 
-def test_pair_reads_dummy_a_b_b_a_dummy_up_the_column():
-    cell = sense_amp()
-    order = ["DUMMY1", "IN_A1", "IN_B1", "IN_B2", "IN_A2", "DUMMY2"]
+def test_eight_fingers_a_side_read_a_b_a_b_mirrored_in_pairs():
+    cell = sense_amp("s", Sizes(n_in=8))
+    order = ["DUMMY1", "IN_A1", "IN_A2", "IN_B1", "IN_B2", "IN_A3", "IN_A4", "IN_B3", "IN_B4",
+             "IN_B5", "IN_B6", "IN_A5", "IN_A6", "IN_B7", "IN_B8", "IN_A7", "IN_A8", "DUMMY2"]
     assert [device.name for device in cell.devices if device.name in order] == order
 
 
-@pytest.mark.parametrize("sizes", [Sizes(l_in=125), Sizes(w_in=145), Sizes(l_cap=1602)])
+def test_pair_reads_a_b_b_a_in_pairs_between_dummies_up_the_column():
+    cell = sense_amp()
+    order = ["DUMMY1", "IN_A1", "IN_A2", "IN_B1", "IN_B2", "IN_B3", "IN_B4", "IN_A3", "IN_A4", "DUMMY2"]
+    assert [device.name for device in cell.devices if device.name.startswith(("IN_", "DUMMY"))] == order
+
+
+@pytest.mark.parametrize("sizes", [Sizes(l_in=125), Sizes(w_in=145), Sizes(l_cap=1602), Sizes(n_in=6),
+                                   Sizes(n_in=2), Sizes(n_in=8.0), Sizes(n_tail=9), Sizes(n_latch_p=0),
+                                   Sizes(n_out_p=True), Sizes(w_reset=1005), Sizes(w_out_n=145)],
+                         ids=["l_in", "w_in", "l_cap", "n_in_6", "n_in_2", "n_in_float", "n_tail_odd",
+                              "n_latch_p_0", "n_out_p_bool", "w_reset_over_row", "w_out_n_under_minimum"])
 def test_sizes_off_limits_are_refused(sizes):
     with pytest.raises(CellError):
         sense_amp("s", sizes)
@@ -63,9 +75,10 @@ def test_other_column_pitch_is_refused():
 # Guard-ring check on the drawn cell
 # ----------------------------------------------------------------------------
 
-def test_drawn_sense_amp_passes_the_guard_ring_check(tmp_path):
+@pytest.mark.parametrize("sizes", [Sizes(), Sizes(n_in=8, l_in=130)], ids=["drawn", "eight_a_side"])
+def test_drawn_sense_amp_passes_the_guard_ring_check(tmp_path, sizes):
     path = str(tmp_path / "sense_amp.gds")
-    gds.write(sense_amp(), path)
+    gds.write(sense_amp("sense_amp", sizes), path)
     assert check(path, "sense_amp") == []
 
 
@@ -139,12 +152,12 @@ def _netlist(tmp_path, text):
 
 def _shrunk(text):
     """The BL input fingers at the kit's minimum size."""
-    return re.sub(r"^(XIN_A\d .*) w=1u l=0.5u", r"\1 w=0.15u l=0.13u", text, flags=re.M)
+    return re.sub(r"^(XIN_A\d .*) w=1u l=0.2u", r"\1 w=0.15u l=0.13u", text, flags=re.M)
 
 
 def test_flip_far_outside_the_usual_bracket_is_found(tmp_path):
     text = _shrunk(netlist.write(sense_amp()))
-    assert text.count("w=0.15u l=0.13u") == 2
+    assert text.count("w=0.15u l=0.13u") == 4
     deck, _ = _netlist(tmp_path, text)
     offset = run(deck, "sense_amp", str(tmp_path), ["offset_mv"], timeout=300)["offset_mv"]
     print(f"shrunk BL input: offset {offset:.2f} mV")
@@ -172,10 +185,10 @@ def test_bisection_agrees_with_a_sweep_of_the_same_sample(tmp_path):
 
 def test_pair_offset_sigma_against_the_kit_mismatch_by_hand(tmp_path):
     """Twelve fixed seeds with mismatch on the input pair alone, against
-    sqrt(2) AVT / sqrt(W L) for 2/0.5 um a side."""
+    sqrt(2) AVT / sqrt(W L) for four fingers of 1.0/0.2 um a side."""
     text = netlist.write(sense_amp())
     text = re.sub(r"^(X(?!IN_)\S+ .* ng=\d+)$", r"\1 mm_ok=0", text, flags=re.M)
-    assert text.count("mm_ok=0") == len(sense_amp().devices) - 4
+    assert text.count("mm_ok=0") == len(sense_amp().devices) - 8
     deck_path, _ = _netlist(tmp_path, text)
     deck = open(deck_path).read().replace("mos_tt\n", "mos_tt_mismatch\n")
     paths = []
@@ -188,7 +201,7 @@ def test_pair_offset_sigma_against_the_kit_mismatch_by_hand(tmp_path):
     with ThreadPoolExecutor(max_workers=4) as pool:
         offsets = list(pool.map(lambda path: run(path, "sense_amp", str(tmp_path), ["offset_mv"],
                                                  timeout=300)["offset_mv"], paths))
-    hand = math.sqrt(2) * AVT_NMOS / math.sqrt(2 * 1.0 * 0.5)
+    hand = math.sqrt(2) * AVT_NMOS / math.sqrt(4 * 1.0 * 0.2)
     sigma = statistics.stdev(offsets)
     print(f"pair alone: sigma {sigma:.2f} mV over 12 seeds, {hand:.2f} mV by hand")
     assert 0.7 * hand <= sigma <= 1.4 * hand
@@ -227,7 +240,7 @@ def test_netlist_missing_a_finger_fails(tmp_path, finger, gate):
 
 
 def test_dummy_of_another_size_fails(tmp_path):
-    text = re.sub(r"^(XDUMMY2 .*) w=1u l=0.5u", r"\1 w=1u l=0.13u", netlist.write(sense_amp()), flags=re.M)
+    text = re.sub(r"^(XDUMMY2 .*) w=1u l=0.2u", r"\1 w=1u l=0.5u", netlist.write(sense_amp()), flags=re.M)
     assert netlist_failures(_spice(tmp_path, text), "sense_amp")[0].startswith("netlist_dummies")
 
 
@@ -242,3 +255,16 @@ def test_garbled_netlist_fails(tmp_path, text):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(CheckError):
         netlist_failures(str(tmp_path / "none.spice"), "sense_amp")
+
+
+def test_shrunk_pair_flip_by_a_dc_run_against_the_fault_copy():
+    """Four fingers of 0.15/0.13 um against four of 1.0/0.2 um at equal
+    current, tt_hot, tail node at 0.1 V: the flip against the mean offset of
+    the sa_input_shrunk copy over seeds 1 to 40 (458.9 mV, sense-amplifier
+    datasheet, section 9), and the transconductance ratio that divides the
+    narrow side's mismatch.  The DC run leaves out the latch, so it is held
+    within 15 %."""
+    found = run(os.path.join(ROOT, "tests", "cases", "pair_gm.sp"), "none", ROOT, ["offset_mv", "gm_ratio"])
+    print(f"flip {found['offset_mv']:.1f} mV, gm ratio {found['gm_ratio']:.2f}")
+    assert 0.85 * 458.9 <= found["offset_mv"] <= 1.15 * 458.9
+    assert 2.0 <= found["gm_ratio"] <= 3.2

@@ -9,7 +9,7 @@ import tomllib
 import pytest
 
 from eritrack import netlist
-from eritrack.bench import figures, run
+from eritrack.bench import figures, run, signoff_sim
 from eritrack.cell import CellError
 from eritrack.measure import MeasureError
 from eritrack.primitives.tmc import N_MAX, tmc, tmc_unit
@@ -34,14 +34,7 @@ def units_of(cell):
 
 def bench(*options):
     """Figures of benches/tmc.sp at tt through signoff sim."""
-    out = os.path.join(ROOT, "build", "test_tmc", "_".join(options) or "extracted")
-    result = subprocess.run(["signoff", "sim", "signoff/eritrack.toml", "tmc", "--corner", "tt", "--out", out,
-                             *options], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    log = os.path.join(out, "spec", "tmc", "tt", "run.log")
-    if result.returncode or not os.path.isfile(log):
-        raise MeasureError(f"signoff sim failed: {result.stdout[-400:]} {result.stderr[-400:]}")
-    with open(log) as handle:
-        return figures(handle.read())
+    return signoff_sim(ROOT, "tmc", os.path.join(ROOT, "build", "test_tmc", "_".join(options) or "extracted"), *options)
 
 
 # ----------------------------------------------------------------------------

@@ -32,8 +32,22 @@ WIRING = (
 # Pair row
 # ----------------------------------------------------------------------------
 PAIR = {"BL": "A", "BLB": "B"}
-EXPECTED = "DABBAD"
 LEGEND = "D dummy, A gate on BL, B gate on BLB, X other gate"
+
+
+def expected_row(count):
+    """The row of count fingers a side between two dummies, or None.
+
+    Two a side read A B B A.  A multiple of four sits in pairs of one net,
+    A B A B ... mirrored, as the sense amplifier draws them."""
+    if count == 2:
+        return "DABBAD"
+    if count < 4 or count % 4:
+        return None
+    half = ["AA", "BB"] * (count // 4)
+    return "D" + "".join(half + half[::-1]) + "D"
+
+
 TOLERANCE = tech.GRID   # nm, gate centres on one row line
 
 
@@ -238,11 +252,12 @@ def check(path, cell=None):
         row = _row(gates, pair, axis, tolerance)
         _mark_dummies(l2n, layers, row, pair, axis, tolerance)
         reading = "".join(gate.symbol for gate in row)
+        expected = expected_row(reading.count("A"))
         order = None
-        if reading != EXPECTED:
+        if reading != expected:
             direction = "bottom to top" if axis else "left to right"
-            order = (f"dummy_fingers: row reads {' '.join(reading)} {direction}, "
-                     f"expected {' '.join(EXPECTED)} ({LEGEND})")
+            wanted = f"expected {' '.join(expected)}" if expected else "expected 2 or a multiple of 4 A gates"
+            order = f"dummy_fingers: row reads {' '.join(reading)} {direction}, {wanted} ({LEGEND})"
 
     # ring closed
     failures = []
@@ -329,8 +344,9 @@ def netlist_failures(path, cell=None):
     devices = [one for one in _devices(path, cell) if one[3] == "sg13_lv_nmos"]
     fingers = [one for one in devices if one[1] in PAIR]
     counts = {name: sum(one[1] == name for one in fingers) for name in PAIR}
-    if counts != {"BL": 2, "BLB": 2}:
-        return [f"netlist_pair: {counts['BL']} fingers on BL and {counts['BLB']} on BLB, expected 2 and 2"]
+    if counts["BL"] != counts["BLB"] or expected_row(counts["BL"]) is None:
+        return [f"netlist_pair: {counts['BL']} fingers on BL and {counts['BLB']} on BLB, expected an equal count "
+                f"of 2 or a multiple of 4"]
     common = set.intersection(*({one[0], one[2]} for one in fingers))
     sizes = {(one[4], one[5]) for one in fingers}
     if len(common) != 1 or len(sizes) != 1:

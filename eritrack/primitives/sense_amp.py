@@ -6,20 +6,21 @@
 The cell is drawn lying down and transposed at the end: drawing x runs up
 the column, drawing y across it.  Every device sits on one row with its
 channel width across the column, so the input fingers stack along the
-column in the order dummy, A, B, B, A, dummy.  Nets run on Metal2 tracks
-along the row, reached from the contacts by Metal1 stubs; the sense enable
-also runs across the column on Metal3.
+column.  Nets run on Metal2 tracks along the row, reached from the contacts
+by Metal1 stubs; the sense enable also runs across the column on Metal3.
 
-The input pair's drains sit on three Activ islands, [D A] [B B] [A D], so
-that both drains have two end diffusions and the dummies, gated and sourced
-at VSS, touch only the tail node.  On one continuous strip the dummies and
-twice the diffusion would load the A drain alone, which gave a systematic
-offset of about 120 mV in the netlist.
+The input fingers sit in pairs on islands of one net each, [A A] or [B B],
+with the tail node in the middle and a drain at each end, so that every
+finger has one end diffusion of its own and the gate pad sits over the
+tail contact, clear of the drain stubs.  The islands read A B B A (A B A B
+mirrored for more fingers), and a dummy island at each end, gated and
+sourced at VSS, touches only the tail node.
 
-Each internal node has an NMOS gate capacitor of 1.0/1.6 um.  It slows the
-first phase so that the input pair integrates before the latch pair turns
-on; without it the latch pair's mismatch reached the input two to three
-times larger and the offset sigma was about 37 mV.
+The input fingers are short for speed, and their width is held down for
+the bitline load.  The wide latch NMOS and a 1.0/1.6 um NMOS gate capacitor
+on each internal node keep the latch pair's mismatch small at the input.
+The output inverters are skewed high, so Q rises while OA is still well
+above half VDD.
 """
 
 from dataclasses import dataclass
@@ -37,19 +38,25 @@ from .guard_ring import RING, draw_ring
 
 @dataclass(frozen=True)
 class Sizes:
-    w_in: int = 1000            # input finger, two a side
-    l_in: int = 500
-    l_latch_n: int = 300        # latch NMOS, three fingers of W_ROW a side
-    l_latch_p: int = 300        # latch PMOS, one finger a side
+    w_in: int = 1000            # input finger
+    l_in: int = 200
+    n_in: int = 4               # input fingers a side, a multiple of four
+    l_latch_n: int = 300        # latch NMOS, fingers of W_ROW
+    n_latch_n: int = 6          # latch NMOS fingers a side
+    l_latch_p: int = 130        # latch PMOS, fingers of W_ROW
+    n_latch_p: int = 4
     l_cap: int = 1600           # internal-node capacitor
-    l_reset: int = 500          # reset PMOS, W_RESET
-    l_tail: int = 130           # tail, four fingers
+    w_reset: int = 600          # reset PMOS
+    l_reset: int = 130
+    l_tail: int = 130           # tail, fingers of W_ROW
+    n_tail: int = 12
     l_out: int = 130            # output inverters
+    w_out_n: int = 1000         # output NMOS, one finger a side
+    n_out_p: int = 3            # output PMOS fingers of W_ROW a side
 
 
 SIZES = Sizes()
 W_ROW = 1000                    # channel width of the row
-W_RESET = 300
 
 # ----------------------------------------------------------------------------
 # Drawing frame: row and Metal2 track levels across the column
@@ -94,6 +101,13 @@ class Drawing:
         self.via(x, y)
         self.cell.rect("Metal1", x - 150, y - 150, x + 150, y + 150)
 
+    def pad_via_along(self, pad):
+        """A via onto a pad over a contact column, its Metal1 long along the row to keep clear of the column."""
+        x, y = pad
+        half = tech.V1_A // 2
+        self.cell.rect("Via1", x - half, y - half, x + half, y + half)
+        self.cell.rect("Metal1", x - 200, y - 115, x + 200, y + 115)
+
     def stub(self, x, y0, y1):
         """Metal1 from a contact column or pad at y0 to a via at y1."""
         low, high = min(y0, y1), max(y0, y1)
@@ -107,6 +121,9 @@ class Drawing:
             self.stub(x, y, column[1] + tech.GRID)
         elif y > column[3]:
             self.stub(x, column[3] - tech.GRID, y)
+        elif column[3] - column[1] < 460:
+            # a short column and its via fall under the Metal1 area (M1.d)
+            self.cell.rect("Metal1", x - 105, y - 230, x + 105, y + 230)
         self.via(x, y)
         return x
 
@@ -156,10 +173,17 @@ def _x(column):
 def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     s = sizes
     for label, value in s.__dict__.items():
-        if not tech.on_grid(value) or value < tech.L_MIN and label.startswith("l"):
+        if label.startswith("n_"):
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise CellError(f"{name}: {label} of {value!r} is not a finger count")
+        elif not tech.on_grid(value) or value < tech.L_MIN and label.startswith("l"):
             raise CellError(f"{name}: {label} of {value} nm is off the grid or under the kit's minimum")
-    if s.w_in < tech.W_MIN:
-        raise CellError(f"{name}: input finger of {s.w_in} nm is under the kit's minimum width")
+    if s.w_in < tech.W_MIN or any(not tech.W_MIN <= w <= W_ROW for w in (s.w_out_n, s.w_reset)):
+        raise CellError(f"{name}: a finger width is under the kit's minimum or over the row")
+    if s.n_in % 4:
+        raise CellError(f"{name}: {s.n_in} input fingers a side do not make a common-centroid row; use a multiple of 4")
+    if s.n_tail % 2:
+        raise CellError(f"{name}: {s.n_tail} tail fingers leave the tail node at the island end; use an even count")
     width = frame(pitch).width
     if width != 4590:
         raise CellError(f"{name}: drawn for a 4.59 um column, not {width / 1000:g} um")
@@ -176,7 +200,7 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
 
     x = 405 + GAP
     cols, spans, ch, x_end = d.island(x, ["OUT_NA", "OUT_NB"], "nmos", [s.l_out, s.l_out],
-                                      ["OA", "OB"], ["Q", "VSS", "QB"], "VSS")
+                                      ["OA", "OB"], ["Q", "VSS", "QB"], "VSS", width=s.w_out_n)
     oa_first = d.pad(spans[0], ch, "down")
     ob_first = d.pad(spans[1], ch, "up")
     d.gate_to(oa_first, "L2")
@@ -197,33 +221,48 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     tap_column(c, (rail[0] + rail[1]) // 2, 300, width - 300)
     c.pin("VDD", "Metal1", rail[0], 0, rail[1], width, draw=False)
 
+    # output PMOS, one island a side with VDD between drains
     x = rail[1] + tech.PSD_D1 + tech.PSD_C
-    cols, spans, ch, x_end = d.island(x, ["OUT_PA", "OUT_PB"], "pmos", [s.l_out, s.l_out],
-                                      ["OA", "OB"], ["Q", "VDD", "QB"], "VDD")
-    d.gate_to(d.pad(spans[0], ch, "down"), "L2")
-    d.gate_to(d.pad(spans[1], ch, "up"), "U2")
-    d.column_to(cols[0], "U3")
-    vdd_x = [d.column_to(cols[1], "C")]
-    q_end = d.column_to(cols[2], "L3")
+    vdd_x = []
+    n = s.n_out_p
+    for side, gate, drain, pad_side, level, gate_level in (("A", "OA", "Q", "down", "U3", "L2"),
+                                                          ("B", "OB", "QB", "up", "L3", "U2")):
+        nets = [drain if k % 2 == 0 else "VDD" for k in range(n + 1)]
+        cols, spans, ch, x_end = d.island(x, [f"OUT_P{side}{k + 1}" for k in range(n)], "pmos", [s.l_out] * n,
+                                          [gate] * n, nets, "VDD")
+        d.gate_to(_bar(d, spans, ch, pad_side, pad_at="middle"), gate_level)
+        for net, column in zip(nets, cols):
+            if net == "VDD":
+                vdd_x.append(d.column_to(column, "C"))
+            else:
+                q_end = d.column_to(column, level)
+        x = x_end + GAP
 
     # each track of a pair spans the same length as its twin, so that the
     # two sides of the latch carry equal wiring
     d.track("U3", 0, q_end + 100, "Q")
     d.track("L3", 0, q_end + 100, "QB")
 
-    x = x_end + GAP
-    cols, spans, ch, x_end = d.island(x, ["LATCH_PA", "LATCH_PB"], "pmos", [s.l_latch_p, s.l_latch_p],
-                                      ["OB", "OA"], ["OA", "VDD", "OB"], "VDD")
-    d.gate_to(d.pad(spans[0], ch, "up"), "U2")
-    d.gate_to(d.pad(spans[1], ch, "down"), "L2")
-    d.column_to(cols[0], "L2")
-    vdd_x.append(d.column_to(cols[1], "C"))
-    d.column_to(cols[2], "U2")
+    # latch PMOS, one island a side with VDD between drains
+    n = s.n_latch_p
+    for side, gate, drain, pad_side, level, gate_level in (("A", "OB", "OA", "up", "L2", "U2"),
+                                                          ("B", "OA", "OB", "down", "U2", "L2")):
+        nets = [drain if k % 2 == 0 else "VDD" for k in range(n + 1)]
+        cols, spans, ch, x_end = d.island(x, [f"LATCH_P{side}{k + 1}" for k in range(n)], "pmos",
+                                          [s.l_latch_p] * n, [gate] * n, nets, "VDD")
+        d.gate_to(_bar(d, spans, ch, pad_side, pad_at="middle"), gate_level)
+        for net, column in zip(nets, cols):
+            if net == "VDD":
+                vdd_x.append(d.column_to(column, "C"))
+            else:
+                d.column_to(column, level)
+        if side == "A":
+            x = x_end + GAP
 
     x = x_end + GAP
     cols, spans, ch, x_end = d.island(x, ["RESET_A", "RESET_XA"], "pmos", [s.l_reset, s.l_reset],
-                                      ["SAE", "SAE"], ["OA", "VDD", "XA"], "VDD", width=W_RESET, align="top")
-    sae_up = [d.pad(span, ch, "up") for span in spans]
+                                      ["SAE", "SAE"], ["OA", "VDD", "XA"], "VDD", width=s.w_reset, align="top")
+    sae_up = [_bar(d, spans, ch, "up", pad_at="middle")]
     d.column_to(cols[0], "L2")
     vdd_x.append(d.column_to(cols[1], "C"))
     xa_start = d.column_to(cols[2], "L3")
@@ -231,8 +270,8 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     sae_x = x_end + GAP + 300
     x = sae_x + 300 + GAP
     cols, spans, ch, x_end = d.island(x, ["RESET_XB", "RESET_B"], "pmos", [s.l_reset, s.l_reset],
-                                      ["SAE", "SAE"], ["XB", "VDD", "OB"], "VDD", width=W_RESET)
-    sae_down = [d.pad(span, ch, "down") for span in spans]
+                                      ["SAE", "SAE"], ["XB", "VDD", "OB"], "VDD", width=s.w_reset)
+    sae_down = [_bar(d, spans, ch, "down", pad_at="middle")]
     xb_start = d.column_to(cols[0], "U3")
     vdd_x.append(d.column_to(cols[1], "C"))
     d.column_to(cols[2], "U2")
@@ -243,7 +282,7 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
 
     # sense enable: Metal3 across the column, Metal2 on both pad levels
     for pad in sae_up + sae_down:
-        d.pad_via(pad)
+        d.pad_via_along(pad)
 
     d.via2(sae_x, LEVEL["L4"])
     d.via2(sae_x, LEVEL["U4"])
@@ -253,21 +292,24 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     # Latch NMOS, capacitors, tail
     # ------------------------------------------------------------------------
     x = well_end + tech.NW_D
-    three = [s.l_latch_n] * 3
-    cols, spans, ch, x_end = d.island(x, ["LATCH_NA1", "LATCH_NA2", "LATCH_NA3"], "nmos", three,
-                                      ["OB"] * 3, ["XA", "OA", "XA", "OA"], "VSS")
+    n = s.n_latch_n
+    lengths = [s.l_latch_n] * n
+    nets = [("XA", "OA")[k % 2] for k in range(n + 1)]
+    cols, spans, ch, x_end = d.island(x, [f"LATCH_NA{k + 1}" for k in range(n)], "nmos", lengths,
+                                      ["OB"] * n, nets, "VSS")
     d.gate_to(_bar(d, spans, ch, "up"), "U2")
-    for column, level in zip(cols, ("L3", "L2", "L3", "L2")):
-        d.column_to(column, level)
+    for column, net in zip(cols, nets):
+        d.column_to(column, {"XA": "L3", "OA": "L2"}[net])
 
     x = x_end + GAP
-    cols, spans, ch, x_end = d.island(x, ["LATCH_NB1", "LATCH_NB2", "LATCH_NB3"], "nmos", three,
-                                      ["OA"] * 3, ["XB", "OB", "XB", "OB"], "VSS")
+    nets = [("XB", "OB")[k % 2] for k in range(n + 1)]
+    cols, spans, ch, x_end = d.island(x, [f"LATCH_NB{k + 1}" for k in range(n)], "nmos", lengths,
+                                      ["OA"] * n, nets, "VSS")
     pad_oa = _bar(d, spans, ch, "down")
     d.gate_to(pad_oa, "L2")
-    for column, level in zip(cols, ("U3", "U2", "U3", "U2")):
-        d.column_to(column, level)
-    o_span = (min(oa_first[0], ob_first[0]) - 100, max(pad_oa[0], _x(cols[3])) + 100)
+    for column, net in zip(cols, nets):
+        d.column_to(column, {"XB": "U3", "OB": "U2"}[net])
+    o_span = (min(oa_first[0], ob_first[0]) - 100, max(pad_oa[0], _x(cols[-1])) + 100)
     d.track("L2", *o_span, "OA")
     d.track("U2", *o_span, "OB")
 
@@ -279,37 +321,47 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     vss_x = [d.column_to(cols[0], "L1"), d.column_to(cols[1], "L1"), d.column_to(cols[1], "U1"),
              d.column_to(cols[2], "U1")]
 
+    # tail: VSS columns down to L1, the first and last up to U1 as well
     x = x_end + GAP
-    tail = ["TAIL1", "TAIL2", "TAIL3", "TAIL4"]
-    cols, spans, ch, x_end = d.island(x, tail, "nmos", [s.l_tail] * 4, ["SAE"] * 4,
-                                      ["VSS", "S", "VSS", "S", "VSS"], "VSS")
+    n = s.n_tail
+    nets = [("VSS", "S")[k % 2] for k in range(n + 1)]
+    cols, spans, ch, x_end = d.island(x, [f"TAIL{k + 1}" for k in range(n)], "nmos", [s.l_tail] * n,
+                                      ["SAE"] * n, nets, "VSS")
     sae_tail = _bar(d, spans, ch, "up", pad_at=1)
     d.pad_via(sae_tail)
     sae_span = (min(p[0] for p in sae_up) - 100, sae_tail[0] + 100)
     d.track("U4", *sae_span, "SAE")
     d.track("L4", *sae_span, "SAE")
-    for n in (1, 3):
-        d.column_to(cols[n], "C")
-    vss_x += [d.column_to(cols[0], "U1"), d.column_to(cols[2], "L1"), d.column_to(cols[4], "L1"),
-              d.column_to(cols[4], "U1")]
+    for k, (column, net) in enumerate(zip(cols, nets)):
+        if net == "S":
+            d.column_to(column, "C")
+            continue
+        if k > 0:
+            vss_x.append(d.column_to(column, "L1"))
+        if k in (0, n):
+            vss_x.append(d.column_to(column, "U1"))
     s_start = _x(cols[1])
 
     # ------------------------------------------------------------------------
     # Guard ring and input pair
     # ------------------------------------------------------------------------
+    # islands of one net each, in a common-centroid row between two dummies
     ring_x0 = x_end + tech.PSD_D + tech.PSD_C1
     strip_x = ring_x0 + RING + tech.PSD_D + tech.PSD_C1
-    finger = ([s.l_in] * 2, s.w_in)
-    islands = [(["DUMMY1", "IN_A1"], ["VSS", "BL"], ["VSS", "S", "XA"], finger),
-               (["IN_B1", "IN_B2"], ["BLB", "BLB"], ["XB", "S", "XB"], finger),
-               (["IN_A2", "DUMMY2"], ["BL", "VSS"], ["XA", "S", "VSS"], finger)]
+    half = ["A", "B"] * (s.n_in // 4)
+    islands = [(["DUMMY1"], ["VSS"], ["VSS", "S"])]
+    count = {"A": 0, "B": 0}
+    for side in half + half[::-1]:
+        names = [f"IN_{side}{count[side] + 1}", f"IN_{side}{count[side] + 2}"]
+        count[side] += 2
+        islands.append((names, [NETS[side]["IN"]] * 2, [NETS[side]["X"], "S", NETS[side]["X"]]))
+    islands.append((["DUMMY2"], ["VSS"], ["S", "VSS"]))
+
     x = strip_x
-    fingers = {}
-    for names, gates, nets, (lengths, w_finger) in islands:
-        cols, spans, ch, x_end = d.island(x, names, "nmos", lengths, gates, nets, "VSS", width=w_finger)
-        for name, span in zip(names, spans):
-            fingers[name] = span
-            fingers["channel_" + name] = ch
+    bl_pads, blb_pads = [], []
+    for names, gates, nets in islands:
+        lengths = [s.l_in] * len(names)
+        cols, spans, ch, x_end = d.island(x, names, "nmos", lengths, gates, nets, "VSS", width=s.w_in)
         for net, column in zip(nets, cols):
             if net == "S":
                 d.column_to(column, "C")
@@ -321,18 +373,19 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
                 d.stub(_x(column), 405, column[3])
                 if names[0] == "DUMMY1":
                     d.stub(_x(column), column[1], width - 405)
-                fingers["tie_" + names[0]] = column
+                tie = column
+        if gates[0] == "BL":
+            bl_pads.append(_bar(d, spans, ch, "down", pad_at="middle"))
+        elif gates[0] == "BLB":
+            blb_pads.append(_bar(d, spans, ch, "up", pad_at="middle"))
+        else:
+            cx, cy = d.pad(spans[0], ch, "down")
+            c.rect("Metal1", min(cx - 80, tie[0]), cy - 130, max(cx + 80, tie[2]), cy + 130)
         x = x_end + GAP + 90
     strip_end = x_end
-    bl_pads = [d.pad(fingers[name], fingers["channel_" + name], "down") for name in ("IN_A1", "IN_A2")]
-    blb_pads = [d.pad(fingers[name], fingers["channel_" + name], "up") for name in ("IN_B1", "IN_B2")]
     # BL and BLB on the pad levels, since vias on L2 and U2 would crowd the ring
     for pad in bl_pads + blb_pads:
-        d.pad_via(pad)
-    for name, tie in (("DUMMY1", "tie_DUMMY1"), ("DUMMY2", "tie_IN_A2")):
-        cx, cy = d.pad(fingers[name], fingers["channel_" + name], "down")
-        column = fingers[tie]
-        c.rect("Metal1", min(cx - 80, column[0]), cy - 130, max(cx + 80, column[2]), cy + 130)
+        d.pad_via_along(pad)
 
     height = tech.snap(strip_end + tech.PSD_D + tech.PSD_C1 + RING + 105)
     c.width = height
@@ -360,17 +413,20 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     c.pin("Q", "Metal2", 0, LEVEL["U3"] - 100, 400, LEVEL["U3"] + 100, draw=False)
     c.pin("QB", "Metal2", 0, LEVEL["L3"] - 100, 400, LEVEL["L3"] + 100, draw=False)
 
-    c.doc = (f"latch sense amplifier, input {2 * s.w_in / 1000:g}/{s.l_in / 1000:g} um a side as two fingers "
-             f"A B B A with dummies in a P+ guard ring, "
+    c.doc = (f"latch sense amplifier, input {s.n_in} fingers of {s.w_in / 1000:g}/{s.l_in / 1000:g} um a side "
+             f"in a common-centroid row with dummies in a P+ guard ring, "
              f"pitch of a {width / 1000:g} um column")
     return c.transposed().validate()
 
 
 def _bar(d, spans, channel, side, pad_at=None):
-    """One pad for a row of gates, joined by a poly bar."""
-    centre = spans[len(spans) // 2 if pad_at is None else pad_at]
-    cx = tech.snap((centre[0] + centre[1]) / 2)
+    """One pad for a row of gates, joined by a poly bar; at a gate or in the middle of the row."""
     x0, x1 = spans[0][0], spans[-1][1]
+    if pad_at == "middle":
+        cx = tech.snap((x0 + x1) / 2)
+    else:
+        centre = spans[len(spans) // 2 if pad_at is None else pad_at]
+        cx = tech.snap((centre[0] + centre[1]) / 2)
     if side == "down":
         cy = LEVEL["L4"]
         d.cell.rect("GatPoly", x0, cy - PAD, x1, channel[0] - tech.GAT_D)

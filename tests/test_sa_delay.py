@@ -1,0 +1,117 @@
+# ============================================================================
+# test_sa_delay.py    sense-amplifier delay bench and its figures
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from eritrack.bench import figures, run, signoff_sim
+from eritrack.measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "benches", "sa_delay.sp")
+STAND_IN = os.path.join(ROOT, "tests", "cases", "sa_delay_stand_in.sp")
+EDGE = 5.0                  # ps, half the stand-in's 10 ps edge
+
+
+def limit(row):
+    with open(os.path.join(ROOT, "signoff", "eritrack.toml"), "rb") as handle:
+        rows = {spec["name"]: spec for spec in tomllib.load(handle)["spec"]}
+    return rows[row]["max"]
+
+
+def stand_in_deck(folder, **planted):
+    """benches/sa_delay.sp on the ideal amplifier, with these settings in picoseconds or shares of VDD."""
+    with open(DECK) as handle:
+        text = handle.read()
+    text = text.replace(".include ../build/spice/sense_amp.spice", f".include {STAND_IN}")
+    lines = text.splitlines()
+    end = max(n for n, line in enumerate(lines) if line.strip().lower() == ".end")
+    lines[end:end] = [f".param {name} = {value}" for name, value in planted.items()]
+    path = folder / "sa_delay_stand_in.sp"
+    path.write_text("\n".join(lines) + "\n")
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    return str(path)
+
+
+def printed(deck):
+    result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck),
+                            capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    return figures(result.stdout + result.stderr)
+
+
+# ----------------------------------------------------------------------------
+# Figure code on the ideal amplifier
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("win_q, win_qb", [(100, 130), (130, 100)])
+def test_delay_is_the_later_output_in_either_order(tmp_path, win_q, win_qb):
+    found = run(stand_in_deck(tmp_path, win_q=f"{win_q}p", win_qb=f"{win_qb}p"), "sense_amp", ROOT,
+                ["q_ps", "qb_ps", "delay_ps"])
+    assert found["q_ps"] == pytest.approx(win_q + EDGE, abs=0.01)
+    assert found["qb_ps"] == pytest.approx(win_qb + EDGE, abs=0.01)
+    assert found["delay_ps"] == pytest.approx(130 + EDGE, abs=0.01)
+
+
+@pytest.mark.parametrize("reset_q, reset_qb", [(300, 200), (200, 300)])
+def test_reset_is_the_later_output_in_either_order(tmp_path, reset_q, reset_qb):
+    found = run(stand_in_deck(tmp_path, reset_q=f"{reset_q}p", reset_qb=f"{reset_qb}p"), "sense_amp", ROOT,
+                ["reset_ps"])
+    assert found["reset_ps"] == pytest.approx(300 + EDGE, abs=0.01)
+
+
+@pytest.mark.parametrize("glitch_q, glitch_qb", [(0.3, 0.1), (0.1, 0.3)])
+def test_glitch_is_the_higher_losing_output_in_either_order(tmp_path, glitch_q, glitch_qb):
+    found = run(stand_in_deck(tmp_path, glitch_q=glitch_q, glitch_qb=glitch_qb), "sense_amp", ROOT, ["glitch"])
+    assert found["glitch"] == pytest.approx(0.3, abs=1e-4)
+
+
+@pytest.mark.parametrize("row, corner_limit", [("sa_delay", 150), ("sa_delay_ss_hot", 250)])
+def test_delay_just_past_each_limit_reads_past_it(tmp_path, row, corner_limit):
+    assert limit(row) == corner_limit
+    win = corner_limit + 0.5 - EDGE
+    found = run(stand_in_deck(tmp_path, win_q=f"{win}p"), "sense_amp", ROOT, ["delay_ps"])
+    assert found["delay_ps"] == pytest.approx(corner_limit + 0.5, abs=0.01)
+    assert found["delay_ps"] > limit(row)
+
+
+def test_output_that_never_rises_gives_no_delay(tmp_path):
+    deck = stand_in_deck(tmp_path, win_qb="5n")
+    assert "delay_ps" not in printed(deck)
+    with pytest.raises(MeasureError, match="printed no delay_ps|reported an error"):
+        run(deck, "sense_amp", ROOT, ["delay_ps"])
+
+
+def test_output_that_never_resets_gives_no_reset(tmp_path):
+    deck = stand_in_deck(tmp_path, reset_q="5n")
+    found = printed(deck)
+    assert "reset_ps" not in found and "delay_ps" in found
+
+
+def test_output_high_before_sae_gives_no_delay(tmp_path):
+    deck = stand_in_deck(tmp_path, win_q="-80p")
+    assert "delay_ps" not in printed(deck)
+
+
+# ----------------------------------------------------------------------------
+# Drawn cell, schematic against extracted
+# ----------------------------------------------------------------------------
+
+def sim(*options):
+    out = os.path.join(ROOT, "build", "test_sa_delay", "_".join(option.strip("-") for option in options) or "rc")
+    return signoff_sim(ROOT, "sa_delay", out, *options)
+
+
+def test_extracted_delay_against_the_schematic():
+    """The wiring only adds load, so the extracted delay lies at or above the
+    schematic's, and by well under a factor of 2."""
+    extracted, drawn = sim(), sim("--schematic")
+    ratio = extracted["delay_ps"] / drawn["delay_ps"]
+    print(f"delay {extracted['delay_ps']:.1f} ps extracted, {drawn['delay_ps']:.1f} ps schematic, ratio {ratio:.3f}")
+    assert 1.0 <= ratio <= 1.4
+    assert extracted["delay_ps"] <= limit("sa_delay")

@@ -29,7 +29,7 @@ The repository is laid out as follows.
 | eritrack/primitives/ | bitcell, replica cells and dummy cell; precharge and replica-line precharge; foot driver; sense amplifier; level-sense inverters; guard ring; logic gates, latch and their row wiring; TMC unit and TMC; read-level generator |
 | eritrack/checks/ | guard-ring check of the sense amplifier's layout and extracted netlist |
 | eritrack/blocks/ | data column, CONV replica column and the replica lines of the second round |
-| benches/ | ngspice decks: the write-margin, read-disturb, offset, TMC and read-level benches of the sign-off, the read-current study, the read timing study (benches/study) and the run-cost stand-in (benches/cost) |
+| benches/ | ngspice decks: the write-margin, read-disturb, offset, sense-amplifier delay and input, TMC and read-level benches of the sign-off, the read-current study, the read timing study (benches/study) and the run-cost stand-in (benches/cost) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/fixtures files from elsewhere, tests/faults planted faults |
 | doc/ | cell datasheet, sense amplifier and level-sense datasheet, logic cells and TMC datasheet, read-level generator datasheet, read timing study, design review table |
