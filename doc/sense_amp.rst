@@ -328,9 +328,9 @@ The delay bench (``benches/sa_delay.sp``) runs two amplifiers on ideal bitlines 
      - 169.4
      - 458
 
-The same bench on the schematic gives @@SCH@@ ps at tt (``tests/test_sa_delay.py`` holds the extracted over the schematic within 1.0 to 1.4). The cell before the repair took 265 ps at tt and 444 ps at ss_hot on ideal bitlines in plain ngspice runs of the same load, and its reset took about 1 ns.
+The same bench on the schematic gives 120.9 ps at tt, so the wiring adds 17 % (``tests/test_sa_delay.py`` holds the extracted over the schematic within 1.0 to 1.4). The cell before the repair took 265 ps at tt and 444 ps at ss_hot on ideal bitlines in plain ngspice runs of the same load, and its reset took about 1 ns.
 
-Two figures of the table lie outside what the rows judge. On floating bitlines the firing tail pulls both bitlines down by 394 to 514 mV within about 50 ps, through the gate capacitance of the input pair, which takes most of the pair's overdrive, so Q comes 33 to 57 ps later than on ideal bitlines (174 ps at tt, 291 ps at ss_hot). The precharge must restore that kick before the next read, which no bench here runs. At an input of 15 mV, near the end of the offset's spread, the glitch rises to 0.37 of VDD at tt and 0.46 at tt_hot and ff_cold (``--at vin=15m``), so an output latch that takes Q alone could pass a wrong pulse; the output latch of the macro must take both Q and QB, as the NOR2 pair of the benches does.
+Two figures of the table lie outside what the rows judge. On floating bitlines the firing tail pulls both bitlines down by 394 to 514 mV within about 50 ps, through the gate capacitance of the input pair, which takes most of the pair's overdrive, so Q comes 21 to 57 ps later than on ideal bitlines (174 ps at tt, 291 ps at ss_hot). The precharge must restore that kick before the next read, which no bench here runs. At an input of 15 mV, near the end of the offset's spread, the glitch rises to 0.37 of VDD at tt and 0.46 at tt_hot and ff_cold (``--at vin=15m``), so an output latch that takes Q alone could pass a wrong pulse; the output latch of the macro must take both Q and QB, as the NOR2 pair of the benches does.
 
 The repair was found on a parametric netlist of the same StrongARM in plain ngspice, with 8 fF on each internal node and 6 fF on each output as the wiring, which read the extracted delay of the drawn attempts 5 to 6 % low. Those runs were made while sizing and are not kept in the repository. The attempts are given in the following table.
 
@@ -371,10 +371,10 @@ A DC sweep of A on the extracted level_sense at tt (plain ngspice, outside the s
 
 The following checks compare the benches with independent figures. They run in ``tests/test_sense_amp.py`` and ``tests/test_sa_delay.py``.
 
-- Pair sigma by hand. With mismatch on the sixteen input fingers alone, twelve fixed seeds on the netlist give an offset sigma within 0.7 to 1.4 times sqrt(2) AVT / sqrt(W L), where AVT is the kit's 3.9 mV um for sg13_lv_nmos and W L is 1.04 um2 a side, so 5.41 mV. The run gave 5.62 mV. The extracted cell with every device mismatched gives 7.16 mV at tt, so the rest of the cell adds about 4.7 mV in quadrature.
-- Bisection against a stepped sweep. A latch has no DC transfer, so the second method steps the input in fixed increments of 0.25 mV with one decision a step (``tests/cases/offset_sweep.sp``). With the BL input fingers shrunk to 0.15/0.13 um, the bisection gave 338.52 mV and the sweep 338.65 mV. The positive sign is the expected one, since the weak BL side needs BL higher.
-- A flip far outside the usual bracket (the case of the plan's review, R7) is found at 338.52 mV by the same test, and a cell whose BL fingers are tied off prints the span end of 1200 mV.
-- Delay on the schematic. The delay bench on the schematic gives 109.4 ps at tt against 127.6 ps extracted, within the 1.0 to 1.4 that the wiring allows.
+- Pair sigma by hand. With mismatch on the eight input fingers alone, twelve fixed seeds on the netlist give an offset sigma within 0.7 to 1.4 times sqrt(2) AVT / sqrt(W L), where AVT is the kit's 3.9 mV um for sg13_lv_nmos and W L is 0.8 um2 a side, so 6.17 mV. The run gave 5.22 mV. The extracted cell with every device mismatched gives 9.10 mV at tt, so the rest of the cell adds about 6.7 mV in quadrature.
+- Bisection against a stepped sweep. A latch has no DC transfer, so the second method steps the input in fixed increments of 0.25 mV with one decision a step (``tests/cases/offset_sweep.sp``). With the BL input fingers shrunk to 0.15/0.13 um, the bisection gave 431.10 mV and the sweep 430.98 mV. The positive sign is the expected one, since the weak BL side needs BL higher.
+- A flip far outside the usual bracket (the case of the plan's review, R7) is found at 431.10 mV by the same test, and a cell whose BL fingers are tied off prints the span end of 1200 mV.
+- Delay on the schematic. The delay bench on the schematic gives 120.9 ps at tt against 141.4 ps extracted, within the 1.0 to 1.4 that the wiring allows.
 - The delay bench's own figure code runs on an ideal amplifier (``tests/cases/sa_delay_stand_in.sp``): the later output and the later reset in either order, the higher glitch in either order, a delay just past 150 and 250 ps, and an output that never rises, never resets or stands high before SAE, each of which gives no figure.
 
 8. Guard-ring check
