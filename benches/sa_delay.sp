@@ -69,10 +69,11 @@ XN34     db3    d3     0      0      sg13_lv_nmos w=0.3u l=0.13u
 * Figures
 * ============================================================================
 
-* The delay is the later of Q (BL higher) and QB (BLB higher), each from SAE
-* at half VDD, on ideal bitlines; the floating delay is Q of the third
-* amplifier, and the kick the lowest point of its higher bitline under VDD.  The glitch is the higher peak of the losing outputs while SAE
-* is high, over VDD.  The reset time runs from the fall of SAE until both
+* The delay is the later of Q (BL higher) and QB (BLB higher) on ideal
+* bitlines, each from SAE at half VDD.  The glitch is the higher peak of
+* their losing outputs while SAE is high, over VDD.  The floating delay is Q
+* of the third amplifier, and the kick the lowest point of its higher
+* bitline under VDD.  The reset time runs from the fall of SAE until both
 * outputs are back under half VDD.
 .control
 set num_threads=1

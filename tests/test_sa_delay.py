@@ -15,6 +15,8 @@ from eritrack.measure import MeasureError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "sa_delay.sp")
 STAND_IN = os.path.join(ROOT, "tests", "cases", "sa_delay_stand_in.sp")
+INPUT = os.path.join(ROOT, "benches", "sa_input.sp")
+CAPACITOR = os.path.join(ROOT, "tests", "cases", "sa_input_stand_in.sp")
 EDGE = 5.0                  # ps, half the stand-in's 10 ps edge
 
 
@@ -24,11 +26,11 @@ def limit(row):
     return rows[row]["max"]
 
 
-def stand_in_deck(folder, **planted):
-    """benches/sa_delay.sp on the ideal amplifier, with these settings in picoseconds or shares of VDD."""
-    with open(DECK) as handle:
+def stand_in_deck(folder, deck=DECK, stand_in=STAND_IN, **planted):
+    """A bench on an ideal amplifier, with these settings in picoseconds or shares of VDD."""
+    with open(deck) as handle:
         text = handle.read()
-    text = text.replace(".include ../build/spice/sense_amp.spice", f".include {STAND_IN}")
+    text = text.replace(".include ../build/spice/sense_amp.spice", f".include {stand_in}")
     lines = text.splitlines()
     end = max(n for n, line in enumerate(lines) if line.strip().lower() == ".end")
     lines[end:end] = [f".param {name} = {value}" for name, value in planted.items()]
@@ -56,6 +58,12 @@ def test_delay_is_the_later_output_in_either_order(tmp_path, win_q, win_qb):
     assert found["q_ps"] == pytest.approx(win_q + EDGE, abs=0.01)
     assert found["qb_ps"] == pytest.approx(win_qb + EDGE, abs=0.01)
     assert found["delay_ps"] == pytest.approx(130 + EDGE, abs=0.01)
+
+
+def test_floating_amplifier_gives_its_own_delay_and_no_kick(tmp_path):
+    found = run(stand_in_deck(tmp_path, win_q="90p", win_qb="120p"), "sense_amp", ROOT, ["floating_ps", "kick_mv"])
+    assert found["floating_ps"] == pytest.approx(90 + EDGE, abs=0.01)
+    assert found["kick_mv"] == pytest.approx(0, abs=0.01)
 
 
 @pytest.mark.parametrize("reset_q, reset_qb", [(300, 200), (200, 300)])
@@ -96,6 +104,21 @@ def test_output_that_never_resets_gives_no_reset(tmp_path):
 def test_output_high_before_sae_gives_no_delay(tmp_path):
     deck = stand_in_deck(tmp_path, win_q="-80p")
     assert "delay_ps" not in printed(deck)
+
+
+# ----------------------------------------------------------------------------
+# Bitline load on a known capacitor
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("farads, expected", [("5f", 5.0), ("12.5f", 12.5)])
+def test_input_bench_reads_a_known_capacitor(tmp_path, farads, expected):
+    found = run(stand_in_deck(tmp_path, INPUT, CAPACITOR, c_in=farads), "sense_amp", ROOT, ["input_ff"])
+    assert found["input_ff"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_input_bench_without_a_step_gives_nothing(tmp_path):
+    deck = stand_in_deck(tmp_path, INPUT, CAPACITOR, swing=0)
+    assert "input_ff" not in printed(deck)
 
 
 # ----------------------------------------------------------------------------
