@@ -375,7 +375,7 @@ The following checks compare the benches with independent figures. They run in `
 - Bisection against a stepped sweep. A latch has no DC transfer, so the second method steps the input in fixed increments of 0.25 mV with one decision a step (``tests/cases/offset_sweep.sp``). With the BL input fingers shrunk to 0.15/0.13 um, the bisection gave 431.10 mV and the sweep 430.98 mV. The positive sign is the expected one, since the weak BL side needs BL higher.
 - A flip far outside the usual bracket (the case of the plan's review, R7) is found at 431.10 mV by the same test, and a cell whose BL fingers are tied off prints the span end of 1200 mV.
 - Delay on the schematic. The delay bench on the schematic gives 120.9 ps at tt against 141.4 ps extracted, within the 1.0 to 1.4 that the wiring allows.
-- The delay bench's own figure code runs on an ideal amplifier (``tests/cases/sa_delay_stand_in.sp``): the later output and the later reset in either order, the higher glitch in either order, the floating amplifier's own delay with no kick, a delay just past 150 and 250 ps, and an output that never rises, never resets or stands high before SAE, each of which gives no figure. The input bench reads a known capacitor of 5 and 12.5 fF in place of the amplifier (``tests/cases/sa_input_stand_in.sp``) within 0.1 %, and gives no figure when BL does not move.
+- The delay bench's own figure code runs on an ideal amplifier (``tests/cases/sa_delay_stand_in.sp``): the later output and the later reset in either order, the higher glitch in either order, the floating amplifier's own delay with no kick, a delay just past 150 and 250 ps and a glitch just past 0.3, and an output that never rises, never resets or stands high before SAE, or an SAE that never falls, each of which gives no figure. The input bench reads a known capacitor of 5 and 12.5 fF in place of the amplifier (``tests/cases/sa_input_stand_in.sp``) within 0.1 %, and gives no figure when BL does not move.
 
 8. Guard-ring check
 ===================

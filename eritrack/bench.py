@@ -59,15 +59,30 @@ def _absolute(line, deck_folder, root):
     return line
 
 
-def run(deck, cell, root, wanted, timeout=120, params=None):
-    """Run deck with CELL replaced by cell, from a folder of its own; returns the wanted figures.
-
-    params sets .param values after the deck's own, as signoff sim --at does."""
+def _ngspice(text, timeout):
+    """(exit status, log) of ngspice on a deck's text, in a folder of its own with the kit's .spiceinit."""
     if not shutil.which("ngspice"):
         raise MeasureError("ngspice is not on the PATH")
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     if not os.path.isfile(kit):
         raise MeasureError(f"no kit .spiceinit at {kit}")
+    folder = tempfile.mkdtemp(prefix="eritrack_bench_")
+    try:
+        shutil.copy(kit, folder)
+        with open(os.path.join(folder, "deck.sp"), "w") as handle:
+            handle.write(text)
+        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def run(deck, cell, root, wanted, timeout=120, params=None):
+    """Run deck with CELL replaced by cell, from a folder of its own; returns the wanted figures.
+
+    params sets .param values after the deck's own, as signoff sim --at does."""
     with open(deck) as handle:
         text = handle.read().replace("CELL", cell)
     lines = [_absolute(line, os.path.dirname(os.path.abspath(deck)), os.path.abspath(root))
@@ -79,20 +94,9 @@ def run(deck, cell, root, wanted, timeout=120, params=None):
         if end is None:
             raise MeasureError(f"{deck} has no .end line to set {name} before")
         lines.insert(end, f".param {name} = {value}")
-    text = "\n".join(lines) + "\n"
-    folder = tempfile.mkdtemp(prefix="eritrack_bench_")
-    try:
-        shutil.copy(kit, folder)
-        with open(os.path.join(folder, "deck.sp"), "w") as handle:
-            handle.write(text)
-        environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
-    log = result.stdout + result.stderr
-    if result.returncode:
-        raise MeasureError(f"ngspice failed on {deck}: exit {result.returncode}")
+    status, log = _ngspice("\n".join(lines) + "\n", timeout)
+    if status:
+        raise MeasureError(f"ngspice failed on {deck}: exit {status}")
     if re.search(r"^\s*Error", log, re.M):
         raise MeasureError(f"ngspice reported an error on {deck}")
     found = figures(log)
@@ -100,6 +104,16 @@ def run(deck, cell, root, wanted, timeout=120, params=None):
     if missing:
         raise MeasureError(f"{deck} printed no {', '.join(missing)}")
     return {name: found[name] for name in wanted}
+
+
+def output(deck, root, timeout=120):
+    """(figures, log) of deck in ngspice, with no refusal of an error line or exit status, for tests of
+    what a deck leaves out."""
+    with open(deck) as handle:
+        lines = [_absolute(line, os.path.dirname(os.path.abspath(deck)), os.path.abspath(root))
+                 for line in handle.read().splitlines()]
+    _, log = _ngspice("\n".join(lines) + "\n", timeout)
+    return figures(log), log
 
 
 def signoff_sim(root, bench, out, *options, corner="tt", config="signoff/eritrack.toml"):
@@ -111,4 +125,3 @@ def signoff_sim(root, bench, out, *options, corner="tt", config="signoff/eritrac
         raise MeasureError(f"signoff sim failed: {result.stdout[-400:]} {result.stderr[-400:]}")
     with open(log) as handle:
         return figures(handle.read())
-

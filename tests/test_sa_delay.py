@@ -3,13 +3,11 @@
 # ============================================================================
 
 import os
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
-from eritrack.bench import figures, run, signoff_sim
+from eritrack.bench import output, run, signoff_sim
 from eritrack.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -36,15 +34,11 @@ def stand_in_deck(folder, deck=DECK, stand_in=STAND_IN, **planted):
     lines[end:end] = [f".param {name} = {value}" for name, value in planted.items()]
     path = folder / "sa_delay_stand_in.sp"
     path.write_text("\n".join(lines) + "\n")
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
     return str(path)
 
 
 def printed(deck):
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck),
-                            capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    return figures(result.stdout + result.stderr)
+    return output(deck, ROOT)[0]
 
 
 # ----------------------------------------------------------------------------
@@ -77,6 +71,18 @@ def test_reset_is_the_later_output_in_either_order(tmp_path, reset_q, reset_qb):
 def test_glitch_is_the_higher_losing_output_in_either_order(tmp_path, glitch_q, glitch_qb):
     found = run(stand_in_deck(tmp_path, glitch_q=glitch_q, glitch_qb=glitch_qb), "sense_amp", ROOT, ["glitch"])
     assert found["glitch"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_glitch_just_past_its_limit_reads_past_it(tmp_path):
+    assert limit("sa_glitch") == 0.3
+    found = run(stand_in_deck(tmp_path, glitch_qb=0.305), "sense_amp", ROOT, ["glitch"])
+    assert found["glitch"] == pytest.approx(0.305, abs=1e-4)
+    assert found["glitch"] > limit("sa_glitch")
+
+
+def test_sae_that_never_falls_gives_no_glitch_or_reset(tmp_path):
+    found = printed(stand_in_deck(tmp_path, fall="5n"))
+    assert "glitch" not in found and "reset_ps" not in found and "delay_ps" in found
 
 
 @pytest.mark.parametrize("row, corner_limit", [("sa_delay", 150), ("sa_delay_ss_hot", 250)])

@@ -3,13 +3,12 @@
 # ============================================================================
 
 import os
-import subprocess
 import tomllib
 
 import pytest
 
 from eritrack import netlist
-from eritrack.bench import figures, run, signoff_sim
+from eritrack.bench import output, run, signoff_sim
 from eritrack.cell import CellError
 from eritrack.measure import MeasureError
 from eritrack.primitives.tmc import N_MAX, tmc, tmc_unit
@@ -152,10 +151,7 @@ def stand_in_deck(folder, **changes):
 
 def printed(deck):
     """Every figure and the whole log of a plain ngspice run of deck."""
-    result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck),
-                            capture_output=True, text=True, timeout=120)
-    log = result.stdout + result.stderr
-    return figures(log), log
+    return output(deck, ROOT)
 
 
 def hand(**changes):

@@ -224,19 +224,8 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     # output PMOS, one island a side with VDD between drains
     x = rail[1] + tech.PSD_D1 + tech.PSD_C
     vdd_x = []
-    n = s.n_out_p
-    for side, gate, drain, pad_side, level, gate_level in (("A", "OA", "Q", "down", "U3", "L2"),
-                                                          ("B", "OB", "QB", "up", "L3", "U2")):
-        nets = [drain if k % 2 == 0 else "VDD" for k in range(n + 1)]
-        cols, spans, ch, x_end = d.island(x, [f"OUT_P{side}{k + 1}" for k in range(n)], "pmos", [s.l_out] * n,
-                                          [gate] * n, nets, "VDD")
-        d.gate_to(_bar(d, spans, ch, pad_side, pad_at="middle"), gate_level)
-        for net, column in zip(nets, cols):
-            if net == "VDD":
-                vdd_x.append(d.column_to(column, "C"))
-            else:
-                q_end = d.column_to(column, level)
-        x = x_end + GAP
+    x, _ = _pmos_side(d, x, "OUT_PA", s.n_out_p, s.l_out, "OA", "Q", "down", "L2", "U3", vdd_x)
+    x, q_end = _pmos_side(d, x, "OUT_PB", s.n_out_p, s.l_out, "OB", "QB", "up", "U2", "L3", vdd_x)
 
     # each track of a pair spans the same length as its twin, so that the
     # two sides of the latch carry equal wiring
@@ -244,22 +233,9 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
     d.track("L3", 0, q_end + 100, "QB")
 
     # latch PMOS, one island a side with VDD between drains
-    n = s.n_latch_p
-    for side, gate, drain, pad_side, level, gate_level in (("A", "OB", "OA", "up", "L2", "U2"),
-                                                          ("B", "OA", "OB", "down", "U2", "L2")):
-        nets = [drain if k % 2 == 0 else "VDD" for k in range(n + 1)]
-        cols, spans, ch, x_end = d.island(x, [f"LATCH_P{side}{k + 1}" for k in range(n)], "pmos",
-                                          [s.l_latch_p] * n, [gate] * n, nets, "VDD")
-        d.gate_to(_bar(d, spans, ch, pad_side, pad_at="middle"), gate_level)
-        for net, column in zip(nets, cols):
-            if net == "VDD":
-                vdd_x.append(d.column_to(column, "C"))
-            else:
-                d.column_to(column, level)
-        if side == "A":
-            x = x_end + GAP
+    x, _ = _pmos_side(d, x, "LATCH_PA", s.n_latch_p, s.l_latch_p, "OB", "OA", "up", "U2", "L2", vdd_x)
+    x, _ = _pmos_side(d, x, "LATCH_PB", s.n_latch_p, s.l_latch_p, "OA", "OB", "down", "L2", "U2", vdd_x)
 
-    x = x_end + GAP
     cols, spans, ch, x_end = d.island(x, ["RESET_A", "RESET_XA"], "pmos", [s.l_reset, s.l_reset],
                                       ["SAE", "SAE"], ["OA", "VDD", "XA"], "VDD", width=s.w_reset, align="top")
     sae_up = [_bar(d, spans, ch, "up", pad_at="middle")]
@@ -417,6 +393,21 @@ def sense_amp(name="sense_amp", sizes=SIZES, pitch=WEAK_READ):
              f"in a common-centroid row with dummies in a P+ guard ring, "
              f"pitch of a {width / 1000:g} um column")
     return c.transposed().validate()
+
+
+def _pmos_side(d, x, prefix, n, length, gate, drain, pad_side, gate_level, level, vdd_x):
+    """n PMOS fingers of one gate net between drains and VDD, padded in the
+    middle; returns the next island's start and the last drain's x."""
+    nets = [drain if k % 2 == 0 else "VDD" for k in range(n + 1)]
+    cols, spans, ch, x_end = d.island(x, [f"{prefix}{k + 1}" for k in range(n)], "pmos", [length] * n,
+                                      [gate] * n, nets, "VDD")
+    d.gate_to(_bar(d, spans, ch, pad_side, pad_at="middle"), gate_level)
+    for net, column in zip(nets, cols):
+        if net == "VDD":
+            vdd_x.append(d.column_to(column, "C"))
+        else:
+            drain_x = d.column_to(column, level)
+    return x_end + GAP, drain_x
 
 
 def _bar(d, spans, channel, side, pad_at=None):
