@@ -30,7 +30,7 @@ The plan was read against concrete failing cases before design work started. The
      - One sample of 40 in the next TMC capture count adds about 20 ps to the sigma and breaks the sigma ratio.
      - high
      - The read bench prints the capture count, and a start-depth trim centres the typical capture at least 4 sigma(T) from a unit edge.
-     - In part. The drawn TMC has the half-unit start offset (its count is T over the unit rounded, within 0.04 units at tt) and prints its capture count on the TMC bench, where the tmc_count row holds it at all seven corners. The read bench's count over 40 samples is not built yet (step 6).
+     - In part. The drawn TMC has the half-unit start offset (its count is T over the unit rounded, within 0.04 units at tt, with sharp START and SAE_I edges) and prints its capture count on the TMC bench, where the tmc_count row holds it at all seven corners. With SAE_I from the buffered level sense the count is one unit higher at most corners (logic cells and TMC datasheet, section 1). The read bench's count over 40 samples is not built yet (step 6).
    * - R4
      - With a replica cell equal to the data cell the differential at SAE is at least 130 mV, and the trimmed TMC still passed.
      - high

@@ -24,7 +24,8 @@ from ..mos import DOGBONE, Side, poly_contact, tap_contacts, transistor
 # ----------------------------------------------------------------------------
 # The sizes are the timing study's, except the widths in TRIMMED, and every L
 # is the study's.  The trims hold the rail within 2 mV of its level through a
-# read of the drawn cell (read-level generator datasheet, section 3).
+# read of the drawn cell on the bench's word-line drivers, whose slow gate
+# edge keeps step with the dump (read-level generator datasheet, section 6).
 
 
 @dataclass(frozen=True)

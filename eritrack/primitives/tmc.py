@@ -62,7 +62,8 @@ def tmc(name="tmc", units=12, trim=0):
     row.place("OUTPUT", output, {"A": f"U{trim}", "Y": "SAE", **supplies})
 
     # START reaches the first unit through two inverters, which set the
-    # capture window at half a unit: the count is T over tau, rounded.
+    # capture window at half a unit: with sharp START and SAE_I edges the
+    # count is T over tau, rounded.  A slow SAE_I freezes the front later.
     row.place("DELAY1", output, {"A": "START", "Y": "STARTB", **supplies})
     row.place("DELAY2", inv("inv_x1", 300, 600), {"A": "STARTB", "Y": "S0", **supplies})
 
