@@ -13,7 +13,7 @@ The latch is the textbook NAND latch: two NAND2 gates set and reset a cross-coup
 
 The TMC unit is the delay unit of the digitized replica bitline delay technique, two NAND2 gates and one inverter at the read timing study's sizes. The chain NAND takes the timed edge on A and the hold on B and drives MID. The sense NAND takes MID on A and the capture edge on B and drives GATED. The inverter drives OUT. MID joins its three pins on a Metal2 strap over the NMOS, so the unit uses no Metal3 of its own.
 
-The TMC strings N forward units and 2N - d backward units in one row, in groups of a backward, a forward and a backward unit. The backward units are flipped about their vertical axis, so that each backward link runs from GATED to the next unit's IN in the direction that the edge travels. A forward unit passes the start edge while SAE_I is low. When SAE_I rises, each forward unit not yet reached drops its GATED node N_k, which holds its chain NAND and freezes the front, so the capture count is the number of capture nodes A1 to AN that are low. Backward unit j is gated by N of forward unit ceil(j / 2), so every backward unit past the front injects a falling edge when SAE_I rises and the units of the reached part carry it to the output, two backward units a forward unit. The edge passes a backward unit through its sense NAND, and SAE_I falling clears all of them at once. An inverter turns the active-low end of the backward path into SAE. START reaches the first forward unit through two inverters whose delay puts the capture window at half a unit, so the count is T over the unit delay rounded to the nearest whole unit, and the output error lies within plus or minus one unit, with sharp edges on START and SAE_I. With SAE_I driven directly by a level-sense inverter onto every sense input, the front is frozen later and the count is one unit higher at most corners. The start-depth trim d takes the first d backward units off the path and takes SAE from the node d units before the end, each unit of trim advancing SAE by one unit delay. T must stay under the run-out of the N forward units, which a slow SAE_I brings forward. Past it SAE does not rise while START is high, and rises when START falls.
+The TMC strings N forward units and 2N - d backward units in one row, in groups of a backward, a forward and a backward unit. The backward units are flipped about their vertical axis, so that each backward link runs from GATED to the next unit's IN in the direction that the edge travels. A forward unit passes the start edge while SAE_I is low. When SAE_I rises, each forward unit not yet reached drops its GATED node N_k, which holds its chain NAND and freezes the front, so the capture count is the number of capture nodes A1 to AN that are low. Backward unit j is gated by N of forward unit ceil(j / 2), so every backward unit past the front injects a falling edge when SAE_I rises and the units of the reached part carry it to the output, two backward units a forward unit. The edge passes a backward unit through its sense NAND, and SAE_I falling clears all of them at once. An inverter turns the active-low end of the backward path into SAE. START reaches the first forward unit through two inverters whose delay puts the capture window at half a unit, so the count is T over the unit delay rounded to the nearest whole unit, and the output error lies within plus or minus one unit, with sharp edges on START and SAE_I. With SAE_I driven directly by a level-sense inverter onto every sense input, the front is frozen later and the count is one unit higher at most corners (section 7). The start-depth trim d takes the first d backward units off the path and takes SAE from the node d units before the end, each unit of trim advancing SAE by one unit delay. T must stay under the run-out of the N forward units, which a slow SAE_I brings forward. Past it SAE does not rise while START is high, and rises when START falls.
 
 2. Ports
 ========

@@ -150,7 +150,7 @@ The cell passes the kit's DRC deck, LVS against its own netlist and extraction i
 5. Figures
 ==========
 
-The figures of the extracted cell at each corner and at the ends of the supply range are given in the following table, from ``signoff sim signoff/eritrack.toml read_level`` with the bench of ``benches/read_level.sp``. The bench selects five word-line drivers through a decoder of three inverter stages. Each driver raises its line from RL through a 4/0.13 um NMOS, whose gate is driven by an inverter of a 0.6 um PMOS and a 0.3 um NMOS, and pulls it down through a 0.5/0.13 um NMOS. The level is RL 50 ps before the clock edge, the line is the data word line 1 ns after it, the droop and the rise are the rail's lowest and highest point during the read against its level (a negative droop means that RL never fell below its level), and the load is the charge that the drivers draw in the first nanosecond divided by the level. The rows read_level_band, read_level_band_supply and read_level_line hold the level and the line between 500 and 600 mV, and read_level_settle holds the settling time under 300 ps. Every row is met.
+The figures of the extracted cell at each corner and at the ends of the supply range are given in the following table, from ``signoff sim signoff/eritrack.toml read_level`` with the bench of ``benches/read_level.sp``. The bench selects its five word-line drivers through a decoder of three inverter stages, and a small inverter drives the gate of each driver's NMOS pull-up from RL (``benches/read_level_loads.sp``). The level is RL 50 ps before the clock edge, the line is the data word line 1 ns after it, the droop and the rise are the rail's lowest and highest point during the read against its level (a negative droop means that RL never fell below its level), and the load is the charge that the drivers draw in the first nanosecond divided by the level. The rows read_level_band, read_level_band_supply and read_level_line hold the level and the line between 500 and 600 mV, and read_level_settle holds the settling time under 300 ps. Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -299,7 +299,7 @@ The band is narrow for the process spread of the replica. The level sits 1.2 mV 
 
 The settling time runs from the clock edge to the last moment of the read (1.5 ns, until the clock falls) at which RL lies more than 2 mV from its level before the read. A rail that is still outside the band when the read ends reads 1500 ps, and a rail that never leaves it reads 0. The bench works this out in its control block from the waveform, with no sample-and-hold, and ``tests/test_read_level.py`` holds the measure to drawn rails just inside and just past 300 ps, to a rail that never returns and to two excursions in either order.
 
-The extracted cell reads 0 at all nine points with the bench's decoder and drivers, whose word lines rise on a slow gate edge in step with the dump. Its largest excursions are 1.77 mV above the level at ff_cold and 1.49 mV under it at sf, so the margin to the band is 0.23 mV. Word-line drivers switched by a sharp edge draw the charge before the dump, dip the rail by several mV and fail read_level_settle at ss_hot.
+The extracted cell reads 0 at all nine points with the bench's decoder and drivers, whose word lines rise on a slow gate edge in step with the dump. Its largest excursions are 1.77 mV above the level at ff_cold and 1.49 mV under it at sf, so the margin to the band is 0.23 mV. Word-line drivers switched by a sharp edge draw the charge before the dump, dip the rail by several mV and fail read_level_settle at ss_hot (section 10).
 
 Note that the study's recovery figure (117 ps at tt) is the first time after the edge that RL rises through 2 mV under its level, which at tt is the dump lifting RL to 557 mV before the word lines load it. On the study's sizes RL came back within 2 mV of its level 633 ps after the edge at tt and then rose 12.1 mV above it before the read ended (a plain ngspice run of this bench on the study's netlist, with the return after the lowest point as the measure), so this bench reads 1500 ps there.
 

@@ -24,8 +24,8 @@ from ..mos import DOGBONE, Side, poly_contact, tap_contacts, transistor
 # ----------------------------------------------------------------------------
 # The sizes are the timing study's, except the widths in TRIMMED, and every L
 # is the study's.  The trims hold the rail within 2 mV of its level through a
-# read of the drawn cell on the bench's word-line drivers, whose slow gate
-# edge keeps step with the dump (read-level generator datasheet, section 6).
+# read of the drawn cell with the bench's word-line drivers (read-level
+# generator datasheet, sections 3 and 6).
 
 
 @dataclass(frozen=True)
